@@ -1,0 +1,160 @@
+Design review
+=============
+
+We keep one line for each finding on the pinsig plan: the ten findings of the first review, the three cases of the second review, and the failures found while the first transistor cut was simulated. A case marked pending has its row or key in signoff/pending, which CI prints after every run. The benches named here are the decks in bench/, judged by ``signoff run signoff/pinsig.toml`` at tt, slow and fast unless a row names fewer corners.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 24 16
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - vcmx carried the sampling charge
+     - A replica vcmx held by a 10 uA leg kept 10 to 33 mV of the last samples at the next crossing.
+     - serious
+     - vcmx is a bench reference through 50 ohm with 2.5 pF of MIM decoupling in the bias block. No replica is built.
+     - int1_linearity and wakeup, both with the bias block and varying d; function_typ and function
+   * - 2
+     - The slow transfer budget left out the hd gates
+     - The P and E gates put the charge start at 2.0 ns at the slow corner, and E sat in the stop path.
+     - serious
+     - E = ph and phd and z in one and4. The detector buffer drives the kill switch and the S switches directly.
+     - charge_margin (int1_step) at every corner. Pending at slow, where the full-scale step does not finish.
+   * - 3
+     - No allowance for trip-point mismatch
+     - A 17 mV worst-of-10 trip shift at 17 mV/ns costs 1 ns of margin.
+     - serious
+     - The detector pair and M4/M4b are wide lvt devices. The margin at typical is kept near 2.8 ns to leave room.
+     - charge_margin_mismatch (int1_step, slow, 10 fixed seeds). Pending.
+   * - 4
+     - The distortion line assumed a cubic bow
+     - A quadratic bow at the locked 0.1% FS gives HD2 of -62 dBc and an SNDR below the row.
+     - serious
+     - int1_linearity fits a line per DAC level and reports the full residual. The model that would carry the polynomial is not built.
+     - linearity (int1_linearity), pending; sndr, pending with the model
+   * - 5
+     - Stop errors referred two ways
+     - A model fitted from steps read after the overshoot is 0.03 FS off.
+     - serious
+     - S switches Cs1's top plate onto Vx1, so Cs1 leaves at the crossing. int1_linearity, wakeup and modulator read u1 at the instants S1 opens.
+     - offset (int1_linearity, reported); agreement, pending with the model
+   * - 6
+     - Offset understated at the slow corner
+     - A 0.6 ns stop at the slow corner gives 0.026 FS before detector offset.
+     - moderate
+     - Same as 5. The offset is read from the transistor benches rather than budgeted.
+     - offset (reported); function_typ, function
+   * - 7
+     - Sleep current from a synchroniser clocked in sleep
+     - A p1-clocked flop draws 1.21 uA at 1.89 V in sleep.
+     - serious
+     - The synchroniser's clock is p1 gated by the raw en, its flops are held in reset by en, and the bias block opens ibias in sleep.
+     - sleep_current (sleep) at every corner, and the fault sleep_sync_clocked, which must fail that row
+   * - 8
+     - Wake-up with vcmx slewing from its sleep level
+     - Steps settled only 220 to 440 ns after enable.
+     - serious
+     - vcmx comes from the bench. Reset is held until the fifth falling edge of p1 after the synchronised en.
+     - wakeup at every corner, from the sleep operating point. Pending: the step spread of finding 13 exceeds the row.
+   * - 9
+     - Overload did not recover
+     - Charge kept through clipping took 133 to 1374 cycles to return.
+     - moderate
+     - int_ctrl flags a transfer that never resets or never crosses, and two flags in a row reset both integrators for one cycle.
+     - overload run, not built (pending key overload_run)
+   * - 10
+     - The planned model fault could not fail
+     - A detector tail slip leaves SQNR at 63.9 to 65.0 dB.
+     - moderate
+     - The fault is Cd2 drawn as half a unit. It needs the model, which is not built.
+     - fault_cd2_half_unit, pending
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 24 16
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - The function rows pass with a second integrator that does not integrate
+     - If INT2 were reset in every p2, the input estimate would still be right, since it is built from d and u1 alone.
+     - serious
+     - The modulator bench also checks every INT2 step against a2 u1 - b2 d, with the mean offset removed.
+     - own row int2_memory (modulator, five inputs); the tests feed a memoryless INT2 record, which must be caught
+   * - 12
+     - The crossing error depends on u1, not on the input
+     - A bench that starts every step from reset sees u1 = (x - d)/2 only, and reads the bow as a function of x.
+     - moderate
+     - The linearity groups take every input from two starting states, and four more groups end at the edges of the u1 range. The model that must use u1 as its variable is not built.
+     - int1_linearity; the model part is pending with the model key
+   * - 13
+     - Rows that need the extracted integrator are judged on its schematic
+     - Layout wiring on Vx1 and u1 could take 0.5 ns of margin that the schematic does not show.
+     - serious
+     - The drawn integrator1 and a configuration of kind analog holding charge_margin and linearity are not built.
+     - pending key integrator1_layout
+
+Found in simulation
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 24 16
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - The detector delay set the offset
+     - About 1.15 ns from the crossing to the S edge at 25 mV/ns gave an input estimate 0.09 to 0.10 above the input.
+     - serious
+     - Faster detector (second stage at minimum length, 400 uA tail), a 1:57 split in the charge source, and the PMOS halves of the S switch at W = 1. Notes zcd-delay-offset and s-switch-charge.
+     - function_typ; offset (int1_linearity, reported)
+   * - 15
+     - The second integrator overshot and overloaded the loop
+     - With 25 fF units Vx2 stopped 200 to 300 mV past vcmx, and at inputs of -0.4 and -0.8 the loop reset itself every 100 ns.
+     - serious
+     - 62.5 fF units (Cf2 = 500 fF), wider sampler2 switches and 150 fF of MIM on u2. Note int2-light-node.
+     - function_typ at -0.4 and -0.8; int2_memory
+   * - 16
+     - The stop error moves from step to step
+     - The stop error depends on the level that u1 reaches, so steady-state steps of one DAC bit differ by about 2%.
+     - serious
+     - Not fixed in this cut. It is the cause of the linearity and wakeup misses.
+     - linearity and wakeup, both pending with their figures
+   * - 17
+     - Latch kickback onto u2
+     - The StrongARM tail kicked u2 up by 0.15 to 0.27 V when p1 fell, which held d at +1 after a reset at -0.8.
+     - serious
+     - Input pair cut from W = 8 to W = 2. Note latch-kickback.
+     - function_typ at -0.8
+   * - 18
+     - A switched detector tail kicked Vx1
+     - Turning the first detector's tail off and on moved the first step after a reset by 10 mV.
+     - serious
+     - The first detector's tail stays on. Only the second detector is switched with its phase. Note power-detector-tails.
+     - linearity (int1_linearity groups start from reset)
+   * - 19
+     - The detector's second stage set the power
+     - Each detector drew 949 uA at balance, 590 uA of it in the diff-to-single stage, and the modulator drew up to 2.70 mW.
+     - serious
+     - Second stage cut to 2/0.15 and 4/0.15. Note power-detector-tails.
+     - active_power

@@ -1,0 +1,33 @@
+* integrator2: second CBSC integrator, samples u1 in p2 and transfers in p1
+
+.subckt integrator2 u1 s1p s1pb s1z s1zb vrefp vrefn vcmx vmid d p1 p2 rst ib_zcd ib_isrc u2 ovf vdd vss
+xsampler u1 vmid vrefp vrefn vcmx vx d p1 p2 s1p s1pb s1z s1zb sp spb sz szb vdd vss sampler2
+xzcd vx vcmx zen zen ib_zcd sz szb vdd vss zcd
+xsource u2 vx vcmx e sz ib_isrc vdd vss isrc
+xcontrol p1 sz rst u2 vx vcmx vmid sp spb e zen ovf vdd vss int_ctrl
+
+* FEEDBACK CAPACITOR
+* Cf2 = 500 fF as eight 62.5 fF units, the unit of Cs2 and Cd2
+xcf2a vx u2 sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
+xcf2b vx u2 sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
+xcf2c vx u2 sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
+xcf2d vx u2 sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
+xcf2e vx u2 sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
+xcf2f vx u2 sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
+xcf2g vx u2 sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
+xcf2h vx u2 sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
+
+* OUTPUT LOAD
+* u2 drives only the latch, so it is about 150 fF lighter than u1, and the same charge source crossed
+* at four times the slope. With 150 fF of MIM the worst step error against a2 u1 - b2 d fell from
+* 0.16 to 0.04 units in a 40-cycle run at typical.
+xcu2 u2 vss sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1
+
+* ESTIMATED WIRE LOADS
+cw_vx vx vss 10f
+cw_u2 u2 vss 12f
+cw_sz sz vss 8f
+cw_szb szb vss 6f
+cw_sp sp vss 5f
+cw_e e vss 4f
+.ends

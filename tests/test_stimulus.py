@@ -1,0 +1,32 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "meas"))
+
+import stimulus  # noqa: E402
+
+
+@pytest.mark.parametrize("name", ["int1_linearity.stim", "int1_step.stim"])
+def test_committed_stimulus_matches_generator(tmp_path, name):
+    (tmp_path / "bench").mkdir()
+    stimulus.main_into(tmp_path)
+    assert (tmp_path / "bench" / name).read_text() == (ROOT / "bench" / name).read_text()
+
+
+def test_groups_stay_in_range():
+    table = stimulus.cycles(stimulus.linearity_groups())
+    assert sum(1 for _, _, held in table if not held) > 40
+
+
+def test_group_out_of_range_is_refused():
+    with pytest.raises(ValueError):
+        stimulus.cycles([[(1.0, -1), (1.0, -1), (1.0, -1)]])
+
+
+def test_each_input_at_both_levels():
+    measured = {(x, d) for group in stimulus.linearity_groups() for x, d in group}
+    inputs = {round(0.1 * step - 1.0, 1) for step in range(21)}
+    assert {(x, d) for x in inputs for d in (1, -1)} <= measured

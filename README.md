@@ -1,0 +1,78 @@
+# pinsig
+
+pinsig is a second-order, single-bit, discrete-time delta-sigma modulator IP for SKY130. It runs at 50 MHz and converts a 500 kHz band for the baseband ADC of a duty-cycled receiver, and it sleeps between packets. Both integrators are comparator-based switched-capacitor (CBSC) stages. Each is charged by a non-linear current source whose input PMOS has its gate on the virtual ground, so the output slows as it nears the crossing and stops when the zero-crossing detector flips. A sinc3 decimator by 25 is planned but not built yet.
+
+## Block diagram
+
+```
+        +------------- d selects vrefp / vrefn -------------+------------------+
+        v                                                    v                  |
+ vin -> SAMPLER1 (Cs1) -S1-> Vx1 -> ZCD1 -> INT_CTRL1   SAMPLER2 (Cs2, Cd2)      |
+                    Cf1 |                                -S2-> Vx2 -> ZCD2 -> INT_CTRL2
+                        +-- ISRC1 --> u1 --(S1)--> Cs2       Cf2 |              |
+                                                                 +-- ISRC2 --> u2 -> LATCH -> d -> dout
+ bench: vcmx, vmid, vrefp, vrefn, ibias, p1, p2        CTRL: en synchroniser, clock gating, reset, overload reset
+```
+
+With d = sgn(u2), in units of the 0.4 V reference about vmid, the loop is u1 += a1 (x - d) and u2 += a2 u1 - b2 d, with a1 = 1/2, a2 = 1/4 and b2 = 1/8. INT1 samples vin in p1 and transfers in p2. INT2 samples u1 through INT1's S switches in p2 and transfers in p1, and the latch decides when p1 falls.
+
+| Cell | Source | Contents |
+|---|---|---|
+| sampler1 | xschem/sampler1.sch | Cs1 = 250 fF, lvt transmission-gate input, DAC and S switches |
+| sampler2 | xschem/sampler2.sch | Cs2 = 125 fF, Cd2 = 62.5 fF from 62.5 fF units, switches |
+| isrc | xschem/isrc.sch | non-linear charge source (doc/isrc.md) |
+| zcd | xschem/zcd.sch | lvt PMOS pair with positive-feedback load, diff-to-single stage, buffer, tail switch |
+| int_ctrl | xschem/int_ctrl.sch | preset, charge enable, detector enable, preset and reset switches, overload flags |
+| latch | xschem/latch.sch | StrongARM with an SR latch of hd NAND gates |
+| bias | xschem/bias.sch | ibias mirror with sleep switch, four 10 uA lines, reference decoupling |
+| ctrl | xschem/ctrl.sch | clock gating by en, en synchroniser, wake-up and overload reset |
+| integrator1, integrator2 | spice/integrator1.spice, spice/integrator2.spice | sampler, detector, source, control and Cf (500 fF each) |
+| pinsig | spice/pinsig.spice | top cell |
+
+## Results
+
+Every figure below is from the schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet, and the model is not built, so no figure is from an extracted netlist or the model. Rows that are not met stand in signoff/pending with their reasons, and CI prints that list after every run.
+
+| Row | Bench, figure | Limit | tt | slow | fast | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| function_typ | modulator, dc_error (FS), five inputs | at most 0.05 | 0.017 to 0.033 | | | schematic | met |
+| function | modulator, dc_error (FS), five inputs | at most 0.05 | 0.017 to 0.033 | 0.003 to 0.004 at -0.8 to 0, no value at 0.4 and 0.8 | 0.047 to 0.085 | schematic | pending |
+| active_power | modulator, power_mw (mW), five inputs | at most 2 | 1.50 to 1.62 | | | schematic | met |
+| sleep_current | sleep, idd_ua (uA) | at most 2 | 0.018 | 0.0094 | 0.79 | schematic | met |
+| charge_margin | int1_step, charge_margin_ns (ns) | at least 1.5 | 2.88 | -0.58 | 5.03 | schematic | pending |
+| charge_margin_mismatch | int1_step, 10 fixed seeds (ns) | at least 1.5 | | -0.59 to 0.73 | | schematic | pending |
+| linearity | int1_linearity, inl_pct (%FS) | at most 0.1 | 0.93 | no value | 1.96 | schematic | pending |
+| offset | int1_linearity, offset_mv (mV) | reported | 11.2 | no value | 33.5 | schematic | stretch |
+| wakeup | wakeup, step_error_pct (%) | at most 1 | 1.62 | 1.07 | 1.96 | schematic | pending |
+| int2_memory (own row) | modulator, int2_step_error (FS), five inputs | at most 0.05 | 0.032 to 0.040 | 0.012 to 0.015 at -0.8 to 0, no value at 0.4 and 0.8 | 0.072 to 0.078 | schematic | pending |
+| sndr, sndr_stretch, agreement | model | | | | | none | not built |
+| decimator rows | decimator bench and flow | | | | | none | not built |
+
+All figures are from `signoff run signoff/pinsig.toml` on this tree on 2026-12-23, which took 32 minutes on 8 cores. The slow corner is ss, 1.71 V, -40 C and the fast corner ff, 1.89 V, 85 C. At slow, steps that end near the top of the u1 range do not reach the crossing before the phase ends, so the benches that need such steps give no value there.
+
+The benches are the decks in bench/ (int1_step, int1_linearity, modulator, wakeup, sleep). Each feeds clocks, input and references through 50 ohm with 100 ps edges, uses the bias block and loads each block with its next stage. Python in meas/ reads the raw files where a deck's meas lines can't do the job.
+
+## Tools
+
+The project needs:
+- `signoff`, the sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+- ngspice and xschem, with the SKY130 PDK under PDK_ROOT.
+- Python 3 with numpy, scipy and pytest (installed into build/venv by .ci/run).
+- GNU make.
+
+## Use
+
+| Command | Does |
+|---|---|
+| `make typ` | netlists the schematics and runs the whole modulator on transistors at typical, at the five DC inputs of the function row |
+| `make corners` | the same at the slow and fast corners, and the first-integrator step with fixed-seed mismatch at slow |
+| `make test` | pytest on the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make stimulus` | rewrites the committed PWL stimulus of the first-integrator benches |
+
+.ci/run installs what it needs and runs `make test` from a clean clone.
+
+## Documents
+
+- doc/design_review.rst, the review table with the test or run that covers each finding
+- doc/isrc.md, the charge source
+- doc/notes/, one note for each design failure, with its cause and fix
