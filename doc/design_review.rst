@@ -158,3 +158,9 @@ Found in simulation
      - serious
      - Second stage cut to 2/0.15 and 4/0.15. Note power-detector-tails.
      - active_power
+   * - 20
+     - u1 read at the S edge carried Vx1's overshoot
+     - The first step after each reset read 30 mV high and the next 30 mV low, so int1_linearity showed 13.4 %FS.
+     - serious
+     - The linearity and wakeup measurements read u1 less Vx1's distance from vcmx. Note meas-held-output.
+     - tests of the held output in tests/test_measurements.py; linearity, wakeup

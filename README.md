@@ -48,7 +48,7 @@ Every figure below is from the schematic with junction areas and estimated wire 
 | sndr, sndr_stretch, agreement | model | | | | | none | not built |
 | decimator rows | decimator bench and flow | | | | | none | not built |
 
-All figures are from `signoff run signoff/pinsig.toml` on this tree on 2026-12-23, which took 32 minutes on 8 cores. The slow corner is ss, 1.71 V, -40 C and the fast corner ff, 1.89 V, 85 C. At slow, steps that end near the top of the u1 range do not reach the crossing before the phase ends, so the benches that need such steps give no value there.
+All figures are from `signoff run signoff/pinsig.toml` on this tree on 2026-12-23, run twice with the same figures: once in the working tree (32 minutes on 8 cores) and once by .ci/run in a clean clone (38 minutes), which ended SIGNOFF OPEN. That verdict is not a sign-off. The slow corner is ss, 1.71 V, -40 C and the fast corner ff, 1.89 V, 85 C. At slow, steps that end near the top of the u1 range do not reach the crossing before the phase ends, so the benches that need such steps give no value there.
 
 The benches are the decks in bench/ (int1_step, int1_linearity, modulator, wakeup, sleep). Each feeds clocks, input and references through 50 ohm with 100 ps edges, uses the bias block and loads each block with its next stage. Python in meas/ reads the raw files where a deck's meas lines can't do the job.
 
@@ -57,7 +57,7 @@ The benches are the decks in bench/ (int1_step, int1_linearity, modulator, wakeu
 The project needs:
 - `signoff`, the sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice and xschem, with the SKY130 PDK under PDK_ROOT.
-- Python 3 with numpy, scipy and pytest (installed into build/venv by .ci/run).
+- Python 3 with numpy and pytest (installed into build/venv by .ci/run).
 - GNU make.
 
 ## Use
