@@ -27,7 +27,7 @@ First review
      - The P and E gates put the charge start at 2.0 ns at the slow corner, and E sat in the stop path.
      - serious
      - E = ph and phd and z in one and4. The detector buffer drives the kill switch and the S switches directly.
-     - charge_margin (int1_step) at every corner. Pending at slow, where the full-scale step does not finish.
+     - charge_margin (int1_step) at every corner. Pending at slow, where the full-scale step does not finish (note int1-slow-charge).
    * - 3
      - No allowance for trip-point mismatch
      - A 17 mV worst-of-10 trip shift at 17 mV/ns costs 1 ns of margin.
