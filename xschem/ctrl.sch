@@ -84,46 +84,37 @@ C {sky130_stdcells/nor2_1.sym} 0 880 0 0 {name=x15 VGND=vss VNB=vss VPB=vdd VPWR
 C {lab_pin.sym} -60 860 0 0 {name=l46 lab=ovf1}
 C {lab_pin.sym} -60 900 0 0 {name=l47 lab=ovf2}
 C {lab_pin.sym} 60 880 0 0 {name=l48 lab=flagb}
-C {sky130_stdcells/inv_1.sym} 180 880 0 0 {name=x16 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 140 880 0 0 {name=l49 lab=flagb}
-C {lab_pin.sym} 220 880 0 0 {name=l50 lab=flag}
-C {sky130_stdcells/nor3_1.sym} 380 880 0 0 {name=x17 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 320 840 0 0 {name=l51 lab=flagb}
-C {lab_pin.sym} 320 880 0 0 {name=l52 lab=hist}
-C {lab_pin.sym} 320 920 0 0 {name=l53 lab=ovl}
-C {lab_pin.sym} 440 880 0 0 {name=l54 lab=histd}
-C {sky130_stdcells/and2_1.sym} 380 1000 0 0 {name=x18 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 320 980 0 0 {name=l55 lab=flag}
-C {lab_pin.sym} 320 1020 0 0 {name=l56 lab=hist}
-C {lab_pin.sym} 440 1000 0 0 {name=l57 lab=ovld}
-C {sky130_stdcells/dfrtn_1.sym} 620 880 0 0 {name=x19 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 530 860 0 0 {name=l58 lab=p1e}
-C {lab_pin.sym} 530 880 0 0 {name=l59 lab=histd}
-C {lab_pin.sym} 530 900 0 0 {name=l60 lab=en}
-C {lab_pin.sym} 710 860 0 0 {name=l61 lab=hist}
-C {sky130_stdcells/dfrtn_1.sym} 620 1000 0 0 {name=x20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 530 980 0 0 {name=l62 lab=p1e}
-C {lab_pin.sym} 530 1000 0 0 {name=l63 lab=ovld}
-C {lab_pin.sym} 530 1020 0 0 {name=l64 lab=en}
-C {lab_pin.sym} 710 980 0 0 {name=l65 lab=ovl}
-T {ovf2 moves just after the same p1 edge. The flops take
-the early clock p1e and the flag goes through two gates,
-so the previous value is held long enough.} -60 920 0 0 0.15 0.15 {}
-T {A flag at two falling edges in a row sets ovl for one
-cycle, and the pair is cleared from the history.} 380 1050 0 0 0.15 0.15 {}
+C {sky130_stdcells/nor3_1.sym} 240 880 0 0 {name=x16 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 180 840 0 0 {name=l49 lab=flagb}
+C {lab_pin.sym} 180 880 0 0 {name=l50 lab=hist}
+C {lab_pin.sym} 180 920 0 0 {name=l51 lab=ovl}
+C {lab_pin.sym} 300 880 0 0 {name=l52 lab=histd}
+C {sky130_stdcells/and2b_1.sym} 240 1000 0 0 {name=x17 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 180 980 0 0 {name=l53 lab=flagb}
+C {lab_pin.sym} 180 1020 0 0 {name=l54 lab=hist}
+C {lab_pin.sym} 300 1000 0 0 {name=l55 lab=ovld}
+C {sky130_stdcells/dfrtn_1.sym} 480 880 0 0 {name=x18 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 390 860 0 0 {name=l56 lab=p1e}
+C {lab_pin.sym} 390 880 0 0 {name=l57 lab=histd}
+C {lab_pin.sym} 390 900 0 0 {name=l58 lab=en}
+C {lab_pin.sym} 570 860 0 0 {name=l59 lab=hist}
+C {sky130_stdcells/dfrtn_1.sym} 480 1000 0 0 {name=x19 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 390 980 0 0 {name=l60 lab=p1e}
+C {lab_pin.sym} 390 1000 0 0 {name=l61 lab=ovld}
+C {lab_pin.sym} 390 1020 0 0 {name=l62 lab=en}
+C {lab_pin.sym} 570 980 0 0 {name=l63 lab=ovl}
+T {ovf1 and ovf2 settle well before the falling edge of p1 that samples them.
+A flag at two falling edges in a row sets ovl for one cycle, and the pair is
+cleared from the history.} -60 1050 0 0 0.15 0.15 {}
 
-T {RESET DRIVER} 880 760 0 0 0.3 0.3 {}
-C {sky130_stdcells/nand2b_1.sym} 940 880 0 0 {name=x21 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 880 860 0 0 {name=l66 lab=ovl}
-C {lab_pin.sym} 880 900 0 0 {name=l67 lab=seq5}
-C {lab_pin.sym} 1000 880 0 0 {name=l68 lab=reset_any}
-C {sky130_stdcells/or2_4.sym} 1140 880 0 0 {name=x22 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1080 860 0 0 {name=l69 lab=reset_any}
-C {lab_pin.sym} 1080 900 0 0 {name=l13 lab=rst}
-C {lab_pin.sym} 1200 880 0 0 {name=l70 lab=irst}
-T {irst = rst, ovl or not seq5. The pin acts
-at once and leaves the wake-up sequence alone. About 100 fF
-of reset switches in both integrators} 880 920 0 0 0.15 0.15 {}
+T {RESET DRIVER} 760 760 0 0 0.3 0.3 {}
+C {sky130_stdcells/or3b_4.sym} 840 880 0 0 {name=x20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 780 840 0 0 {name=l64 lab=rst}
+C {lab_pin.sym} 780 880 0 0 {name=l65 lab=ovl}
+C {lab_pin.sym} 780 920 0 0 {name=l66 lab=seq5}
+C {lab_pin.sym} 900 880 0 0 {name=l67 lab=irst}
+T {irst = rst, ovl or not seq5. The pin acts at once and leaves the
+wake-up sequence alone. About 100 fF of reset switches in both integrators} 760 940 0 0 0.15 0.15 {}
 
 T {PORTS} -60 1120 0 0 0.3 0.3 {}
 C {ipin.sym} 0 1180 0 0 {name=p1 lab=p1}

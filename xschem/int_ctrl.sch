@@ -44,8 +44,8 @@ C {lab_pin.sym} 1540 20 0 0 {name=l23 lab=phd}
 C {lab_pin.sym} 1660 0 0 0 {name=l24 lab=zen}
 T {p = ph and not phd: the preset at the start of the phase, held off in reset.
 e starts the charge at phd and ends it with the phase; the detector stops it
-sooner through its own kill path. zen keeps the detector valid until phd falls,
-so the end-of-phase flag below samples a settled z.} 560 70 0 0 0.15 0.15 {}
+sooner through its own kill path. zen keeps the detector on until phd falls,
+so a z that only falls as the detector turns off does so after ph is low.} 560 70 0 0 0.15 0.15 {}
 
 T {PRESET SWITCH} -60 220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNpre W=4 L=0.15 nf=2 model=nfet_01v8 spiceprefix=X}
@@ -82,24 +82,18 @@ Minimum size: they settle over several cycles, and their junctions load Vx.} 380
 
 T {OVERLOAD FLAG} -60 460 0 0 0.3 0.3 {}
 C {sky130_stdcells/dfrtn_1.sym} 0 560 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -90 540 0 0 {name=l45 lab=ph}
-C {lab_pin.sym} -90 560 0 0 {name=l46 lab=z}
-C {lab_pin.sym} -90 580 0 0 {name=l47 lab=rstb}
-C {lab_pin.sym} 90 540 0 0 {name=l48 lab=noxing}
-C {sky130_stdcells/inv_1.sym} 300 560 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 260 560 0 0 {name=l49 lab=z}
-C {lab_pin.sym} 340 560 0 0 {name=l50 lab=zi}
-C {sky130_stdcells/dfrtp_1.sym} 600 560 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 510 540 0 0 {name=l51 lab=phd}
-C {lab_pin.sym} 510 560 0 0 {name=l52 lab=zi}
-C {lab_pin.sym} 510 580 0 0 {name=l53 lab=rstb}
-C {lab_pin.sym} 690 540 0 0 {name=l54 lab=noreset}
-C {sky130_stdcells/or2_1.sym} 900 560 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 840 540 0 0 {name=l55 lab=noxing}
-C {lab_pin.sym} 840 580 0 0 {name=l56 lab=noreset}
-C {lab_pin.sym} 960 560 0 0 {name=l57 lab=ovf}
-T {noxing: z still high when the phase ends, so the source ran to the end.
-noreset: z low when the preset ends, so Vx never went below vcmx.} -40 600 0 0 0.15 0.15 {}
+C {lab_pin.sym} -90 540 0 0 {name=l45 lab=z}
+C {lab_pin.sym} -90 560 0 0 {name=l46 lab=ph}
+C {lab_pin.sym} -90 580 0 0 {name=l47 lab=pb}
+C {lab_pin.sym} 90 540 0 0 {name=l48 lab=done}
+C {sky130_stdcells/nor2_1.sym} 300 560 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 240 540 0 0 {name=l49 lab=done}
+C {lab_pin.sym} 240 580 0 0 {name=l50 lab=rst}
+C {lab_pin.sym} 360 560 0 0 {name=l51 lab=ovf}
+T {done is cleared by the preset and set when z falls inside the phase. A transfer whose
+detector never resets after the preset has no falling z, and one that never crosses
+falls only when zen drops, after ph. Either leaves done low and raises ovf until the
+next preset. ovf is held low in reset.} -40 600 0 0 0.15 0.15 {}
 
 T {PORTS} -60 700 0 0 0.3 0.3 {}
 C {ipin.sym} 0 760 0 0 {name=p1 lab=ph}
