@@ -7,6 +7,8 @@ VREF = 0.4    # V, full scale about vmid
 A1 = 0.5      # Cs1/Cf1
 A2 = 0.25     # Cs2/Cf2
 B2 = 0.125    # Cd2/Cf2
+SETTLE = 1e-9  # s, from the last switch opening on Vx to the held reading
+NODE_RATIO = 0.09  # Cp/Cf of a Vx node where the bench can't calibrate it
 
 
 class MeasureError(Exception):
@@ -48,11 +50,60 @@ def sample(time, values, instants):
     return np.interp(instants, time, values)
 
 
-def held(time, output, virtual, common, instants):
-    """The integrator output that its held charge stands for: output less the virtual ground's distance
-    from vcmx. After S opens the two move together, so this does not depend on where Vx stopped.
-    Vx's parasitic is left out, about a tenth of Cf by estimate."""
-    return sample(time, output, instants) - (sample(time, virtual, instants) - sample(time, common, instants))
+class ChargeLine:
+    """The floating Vx node after S opens: Cf (Vx - u) plus the charge on Vx's own capacitance Cp is fixed,
+    so u moves with Vx along u = F(Vx - vcmx) + const. F is a polynomial with F(0) = 0 and F'(0) = 1 + Cp/Cf."""
+
+    def __init__(self, coefficients):
+        self.polynomial = np.polynomial.Polynomial([0.0, *coefficients[1:]])
+
+    @classmethod
+    def linear(cls, ratio):
+        return cls([0.0, 1.0 + ratio])
+
+    @property
+    def ratio(self):
+        """Cp/Cf at Vx = vcmx."""
+        return float(self.polynomial.deriv()(0.0)) - 1.0
+
+    def __call__(self, excess):
+        return self.polynomial(np.asarray(excess, dtype=float))
+
+
+def calibrate(time, output, virtual, common, instants, degree=1):
+    """The charge line from held readings at instants between which only the output was driven while Vx floated."""
+    excess = sample(time, virtual, instants) - sample(time, common, instants)
+    moved = sample(time, output, instants)
+    if len(instants) < degree + 2:
+        raise MeasureError(f"{len(instants)} calibration points for a fit of degree {degree}")
+    if np.ptp(excess) < 0.03:
+        raise MeasureError(f"Vx moves only {np.ptp(excess) * 1e3:.1f} mV in the calibration, 30 mV needed")
+    fit = np.polynomial.Polynomial.fit(excess, moved, degree).convert()
+    line = ChargeLine(fit.coef)
+    if not 0.0 < line.ratio < 1.0:
+        raise MeasureError(f"the calibration gives Cp/Cf = {line.ratio:.3f}, outside 0 to 1")
+    return line
+
+
+def held(time, output, virtual, common, instants, line):
+    """The output that the charge held on Vx stands for: the output at the same charge with Vx at vcmx."""
+    excess = sample(time, virtual, instants) - sample(time, common, instants)
+    return sample(time, output, instants) - line(excess)
+
+
+def rest(openings, phases, settle=SETTLE):
+    """Where each held state is read: the end of its transfer phase, or settle after its switch opened if
+    that is later. By then the S switch, the charge source and the detector have stopped moving Vx."""
+    ends = np.array([fall for _, fall in phases])
+    return np.maximum(ends, np.asarray(openings) + settle)
+
+
+def check_quiet(time, reset, level, since, until):
+    """Reset stays low from each opening to its reading, so the held charge is still there to read."""
+    for start, end in zip(since, until):
+        inside = (time >= start) & (time <= end)
+        if (reset[inside] > level).any():
+            raise MeasureError(f"reset rises between the opening at {start * 1e9:.2f} ns and the reading at {end * 1e9:.2f} ns")
 
 
 def openings(time, switch, level, phases, reach=1.5e-9):

@@ -11,25 +11,30 @@ from pathlib import Path
 import numpy as np
 
 from rawfile import transient
-from transfers import MeasureError, bits, check_phases, crossings, held, openings, sample, units, windows, worst
+from transfers import (NODE_RATIO, ChargeLine, MeasureError, bits, check_phases, check_quiet, crossings, held, openings, rest,
+                       units, windows, worst)
 
 SETTLED = 200e-9
 
 
-def steps(plot, vdd):
+def steps(plot, vdd, line=None):
     """(end time, DAC bit, step in units) of every transfer after the reset release, and the enable time."""
+    line = line or ChargeLine.linear(NODE_RATIO)
     time, half = plot["time"], vdd / 2
     phase1, phase2 = windows(time, plot["v(p1)"], half), windows(time, plot["v(p2)"], half)
     check_phases(phase1, phase2)
+    reset = plot["v(xdut.irst)"]
     enabled = crossings(time, plot["v(en)"], half, True)
-    released = crossings(time, plot["v(xdut.irst)"], half, False)
+    released = crossings(time, reset, half, False)
     if not len(enabled) or not len(released):
         raise MeasureError("enable never rises, or reset is never released")
     transfer = [window for window in phase2 if window[0] > released[-1]]
     opened = openings(time, np.maximum(plot["v(xdut.sp1)"], plot["v(xdut.sz1)"]), half, transfer)
+    read = rest(opened, transfer)
+    check_quiet(time, reset, half, opened, read)
     state = plot["v(xdut.u1)"], plot["v(xdut.xint1.vx)"], plot["v(vcmx)"]
-    u1 = units(held(time, *state, opened))
-    start = units(held(time, *state, [transfer[0][0]]))
+    u1 = units(held(time, *state, read, line))
+    start = units(held(time, *state, [transfer[0][0]], line))
     d = bits(time, plot["v(xdut.d)"], opened, half)
     return opened, d, np.diff(np.concatenate([start, u1])), enabled[0]
 

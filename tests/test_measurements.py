@@ -12,7 +12,7 @@ import modulator  # noqa: E402
 import wakeup  # noqa: E402
 from cases import synthetic  # noqa: E402
 from rawfile import RawError, read, transient  # noqa: E402
-from transfers import MeasureError, check_phases, held, windows, worst  # noqa: E402
+from transfers import NODE_RATIO, ChargeLine, MeasureError, calibrate, check_phases, held, windows, worst  # noqa: E402
 
 
 # RAW FILES
@@ -52,6 +52,21 @@ def test_missing_vector_fails(tmp_path):
     synthetic.write_raw(path, ["time", "v(a)"], [time, time])
     with pytest.raises(RawError, match="no vector"):
         transient(path)["v(u1)"]
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_garbled_raw_fails(tmp_path, binary):
+    time = np.linspace(0, 1e-9, 11)
+    path = tmp_path / "garbled.raw"
+    synthetic.write_raw(path, ["time", "v(a)"], [time, time], binary)
+    blob = bytearray(path.read_bytes())
+    if binary:
+        blob[blob.index(b"No. Points: ") + 12] = ord("x")
+    else:
+        blob[blob.rindex(b"e-") - 3] = ord("#")
+    path.write_bytes(bytes(blob))
+    with pytest.raises(RawError):
+        read(path)
 
 
 def test_header_without_counts_fails(tmp_path):
@@ -103,18 +118,31 @@ def test_worst_of_nothing_fails():
 @pytest.mark.parametrize("x", [-0.8, -0.4, 0.0, 0.4, 0.8])
 def test_estimate_of_ideal_loop(tmp_path, x):
     path = tmp_path / "modulator.raw"
-    u1, _, d = synthetic.modulator_record(path, x)
+    u1, _, d = synthetic.modulator_record(path, x, ratio=NODE_RATIO)
     found = modulator.record_transfers(transient(path), synthetic.VDD)
-    assert np.allclose(found["u1"][:200], u1[1:201], atol=1e-6)
-    assert np.array_equal(found["d"][:200], d[:200])
+    count = modulator.CYCLES
+    assert np.allclose(found["u1"][:count], u1[1:count + 1], atol=1e-6)
+    assert np.array_equal(found["d"][:count], d[:count])
     assert modulator.estimate(found["u1"], found["d"], found["u1_start"]) == pytest.approx(x, abs=1e-6)
 
 
-def test_estimate_needs_200_transfers(tmp_path):
+def test_state_read_at_the_opening_is_caught(tmp_path):
+    # Reading the output where S opens, or ignoring Vx's own capacitance, misses the held state by millivolts.
     path = tmp_path / "modulator.raw"
-    synthetic.modulator_record(path, 0.4, cycles=150)
+    u1, _, _ = synthetic.modulator_record(path, 0.4, ratio=NODE_RATIO)
+    plot = transient(path)
+    found = modulator.record_transfers(plot, synthetic.VDD)
+    at_opening = (np.interp(found["opened1"], plot["time"], plot["v(xdut.u1)"]) - synthetic.VMID) / synthetic.VREF
+    assert np.max(np.abs(at_opening[:50] - u1[1:51])) > 0.02
+    found = modulator.record_transfers(plot, synthetic.VDD, ChargeLine.linear(0.0))
+    assert np.max(np.abs(found["u1"][:50] - u1[1:51])) > 0.005
+
+
+def test_estimate_needs_enough_transfers(tmp_path):
+    path = tmp_path / "modulator.raw"
+    synthetic.modulator_record(path, 0.4, cycles=modulator.CYCLES - 10)
     found = modulator.record_transfers(transient(path), synthetic.VDD)
-    with pytest.raises(MeasureError, match="200 needed"):
+    with pytest.raises(MeasureError, match=f"{modulator.CYCLES} needed"):
         modulator.estimate(found["u1"], found["d"], found["u1_start"])
 
 
@@ -122,7 +150,7 @@ def test_second_integrator_with_memory_passes(tmp_path):
     path = tmp_path / "modulator.raw"
     synthetic.modulator_record(path, 0.8)
     found = modulator.record_transfers(transient(path), synthetic.VDD)
-    error = modulator.second_integrator_error(found["opened1"], found["u1"], found["d"], found["opened2"], found["u2"])
+    error = modulator.second_integrator_error(found["opened1"], found["sampled"], found["d"], found["opened2"], found["u2"])
     assert error < 1e-5
 
 
@@ -131,18 +159,18 @@ def test_second_integrator_without_memory_is_caught(tmp_path):
     u1, u2, d = synthetic.modulator_record(path, 0.8, memory=False)
     found = modulator.record_transfers(transient(path), synthetic.VDD)
     assert modulator.estimate(found["u1"], found["d"], found["u1_start"]) == pytest.approx(0.8, abs=1e-6)
-    error = modulator.second_integrator_error(found["opened1"], found["u1"], found["d"], found["opened2"], found["u2"])
+    error = modulator.second_integrator_error(found["opened1"], found["sampled"], found["d"], found["opened2"], found["u2"])
     assert error > 0.2
 
 
 # HELD OUTPUT
 
-def test_held_output_ignores_where_vx_stopped():
-    # u1 and Vx1 both sit 30 mV high after the opening, then 10 mV once the kill has settled.
+def test_held_output_ignores_where_vx_rests():
+    # The same charge with Vx resting 30 mV and then 10 mV above vcmx: u1 moves by 1.1 times Vx.
     time = np.linspace(0, 10e-9, 101)
-    overshoot = np.where(time < 5e-9, 0.030, 0.010)
-    u1, vx, vcmx = 1.1 + overshoot, 0.85 + overshoot, np.full_like(time, 0.85)
-    assert np.allclose(held(time, u1, vx, vcmx, [2e-9, 8e-9]), 1.1)
+    rest = np.where(time < 5e-9, 0.030, 0.010)
+    u1, vx, vcmx = 1.1 + 1.1 * rest, 0.85 + rest, np.full_like(time, 0.85)
+    assert np.allclose(held(time, u1, vx, vcmx, [2e-9, 8e-9], ChargeLine.linear(0.1)), 1.1)
 
 
 def test_held_output_keeps_a_real_step():
@@ -150,8 +178,78 @@ def test_held_output_keeps_a_real_step():
     u1 = np.where(time < 5e-9, 0.9, 1.2)
     vx = np.full_like(time, 0.86)
     vcmx = np.full_like(time, 0.85)
-    before, after = held(time, u1, vx, vcmx, [2e-9, 8e-9])
+    before, after = held(time, u1, vx, vcmx, [2e-9, 8e-9], ChargeLine.linear(0.1))
     assert after - before == pytest.approx(0.3, abs=1e-12)
+
+
+# NODE CALIBRATION
+
+@pytest.mark.parametrize("ratio", [0.08, 0.16])
+def test_calibration_finds_the_node_capacitance(tmp_path, ratio):
+    path, calibration = tmp_path / "lin.raw", tmp_path / "cal.raw"
+    synthetic.linearity_record(path, calibration, ratio=ratio)
+    line = linearity.charge_line(transient(calibration), synthetic.VDD)
+    assert line.ratio == pytest.approx(ratio, rel=0.01)
+
+
+def test_calibration_of_a_curved_node():
+    # Cp/Cf of 0.1 at vcmx, rising by 0.2 per volt of excess: five readings fix the quadratic.
+    time = np.linspace(0, 10e-9, 11)
+    excess = np.array([0.02, 0.06, 0.04, -0.01, 0.0, 0.08, 0.03, 0.05, 0.01, 0.07, -0.02])
+    output = 0.7 + 1.1 * excess + 0.1 * excess ** 2
+    line = calibrate(time, output, 0.85 + excess, np.full_like(time, 0.85), time[:6], degree=2)
+    assert line.ratio == pytest.approx(0.1, rel=1e-6)
+    assert line(0.05) == pytest.approx(1.1 * 0.05 + 0.1 * 0.05 ** 2, rel=1e-6)
+
+
+def test_calibration_without_a_kick_fails():
+    time = np.linspace(0, 10e-9, 11)
+    flat = np.full_like(time, 0.87)
+    with pytest.raises(MeasureError, match="moves only"):
+        calibrate(time, flat - 0.1, flat, np.full_like(time, 0.85), time[:4])
+
+
+def test_calibration_missing_from_the_record_fails(tmp_path):
+    path, calibration = tmp_path / "lin.raw", tmp_path / "cal.raw"
+    synthetic.linearity_record(path, calibration)
+    with pytest.raises(RawError, match="no vector v\\(kick\\)"):
+        linearity.charge_line(transient(path), synthetic.VDD)
+
+
+# LINEARITY RECORD
+
+def test_linear_record_has_no_inl(tmp_path):
+    path, calibration = tmp_path / "lin.raw", tmp_path / "cal.raw"
+    synthetic.linearity_record(path, calibration)
+    line = linearity.charge_line(transient(calibration), synthetic.VDD)
+    figures = linearity.figures(*linearity.steps(transient(path), synthetic.VDD, line)[:3])
+    assert figures["inl_pct"] < 0.005
+    assert figures["gain_error_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_bow_in_record_is_measured(tmp_path):
+    path, calibration = tmp_path / "lin.raw", tmp_path / "cal.raw"
+    synthetic.linearity_record(path, calibration, bow=0.002)
+    line = linearity.charge_line(transient(calibration), synthetic.VDD)
+    x, d, step, _ = linearity.steps(transient(path), synthetic.VDD, line)
+    assert linearity.figures(x, d, step)["inl_pct"] == pytest.approx(0.002 * 0.4 * 2 / 3 / 0.4 * 100, rel=0.05)
+
+
+def test_node_capacitance_off_by_two_is_caught(tmp_path):
+    # The record's Vx node has Cp/Cf = 0.09 while the calibration says 0.18: the held states are then
+    # wrong by 0.09 times Vx's rest level (20 to 80 mV), several times the INL limit.
+    path, calibration = tmp_path / "lin.raw", tmp_path / "cal.raw"
+    synthetic.linearity_record(path, calibration, ratio=0.09, calibrated_ratio=0.18)
+    line = linearity.charge_line(transient(calibration), synthetic.VDD)
+    figures = linearity.figures(*linearity.steps(transient(path), synthetic.VDD, line)[:3])
+    assert figures["inl_pct"] > 0.3
+
+
+def test_linearity_with_swapped_clocks_is_caught(tmp_path):
+    path, calibration = tmp_path / "lin.raw", tmp_path / "cal.raw"
+    synthetic.linearity_record(path, calibration, swapped=True)
+    with pytest.raises(MeasureError):
+        linearity.steps(transient(path), synthetic.VDD, ChargeLine.linear(0.09))
 
 
 # LINEARITY FIT
