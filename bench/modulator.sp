@@ -1,5 +1,6 @@
-modulator: whole modulator from reset at a DC input, 200 cycles
+modulator: whole modulator from reset at a DC input, 80 cycles
 
+.options klu
 .param xin=0
 .include sources.inc
 
@@ -17,9 +18,11 @@ rrst rst_src rst 50
 
 .control
 set filetype=binary
-save v(p1) v(p2) v(xdut.irst) v(xdut.u1) v(xdut.d) v(xdut.sp1) v(xdut.sz1) v(xdut.u2) v(xdut.xint2.sp) v(xdut.xint2.sz) i(vdd)
-tran 0.1n 4.25u
-meas tran supply avg i(vdd) from=200n to=4.2u
+save v(p1) v(p2) v(vcmx) v(xdut.irst) v(xdut.d) i(vdd)
+save v(xdut.u1) v(xdut.xint1.vx) v(xdut.sp1) v(xdut.sz1)
+save v(xdut.u2) v(xdut.xint2.vx) v(xdut.xint2.sp) v(xdut.xint2.sz) v(xdut.xint2.xsampler.bs)
+tran 0.1n 1.76u
+meas tran supply avg i(vdd) from=200n to=1.74u
 let power_mw = -supply*vdd_value*1e3
 echo "power_mw = $&power_mw"
 write modulator.raw

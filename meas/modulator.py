@@ -10,32 +10,42 @@ from pathlib import Path
 import numpy as np
 
 from rawfile import transient
-from transfers import A1, A2, B2, MeasureError, bits, check_phases, crossings, openings, sample, units, windows
+from transfers import (A1, A2, B2, NODE_RATIO, ChargeLine, MeasureError, bits, check_phases, check_quiet, crossings, held,
+                       openings, rest, sample, units, windows)
 
-CYCLES = 200
+CYCLES = 80
 
 
-def record_transfers(plot, vdd):
-    """INT1 openings with u1 and d after the last reset release, INT2 openings with u2, and u1 before the first transfer."""
+def record_transfers(plot, vdd, line=None):
+    """Held states after the last reset release: INT1's u1 and d, INT2's u2, the u1 that INT2 sampled
+    (Cs2's bottom plate, floating once S1 has opened), and INT1's state before its first transfer."""
+    line = line or ChargeLine.linear(NODE_RATIO)
     time, half = plot["time"], vdd / 2
     phase1, phase2 = windows(time, plot["v(p1)"], half), windows(time, plot["v(p2)"], half)
     check_phases(phase1, phase2)
-    released = crossings(time, plot["v(xdut.irst)"], half, False)
+    reset = plot["v(xdut.irst)"]
+    released = crossings(time, reset, half, False)
     if not len(released):
         raise MeasureError("the integrators are never released from reset")
     start = released[-1]
+    common = plot["v(vcmx)"]
+
     transfer1 = [window for window in phase2 if window[0] > start]
-    switch1 = np.maximum(plot["v(xdut.sp1)"], plot["v(xdut.sz1)"])
-    opened1 = openings(time, switch1, half, transfer1)
-    u1 = units(sample(time, plot["v(xdut.u1)"], opened1))
+    opened1 = openings(time, np.maximum(plot["v(xdut.sp1)"], plot["v(xdut.sz1)"]), half, transfer1)
+    read1 = rest(opened1, transfer1)
+    check_quiet(time, reset, half, opened1, read1)
+    state1 = plot["v(xdut.u1)"], plot["v(xdut.xint1.vx)"], common
+    u1 = units(held(time, *state1, read1, line))
+    u1_start = units(held(time, *state1, [transfer1[0][0]], line))[0]
     d = bits(time, plot["v(xdut.d)"], opened1, half)
-    u1_start = units(sample(time, plot["v(xdut.u1)"], [transfer1[0][0]]))[0]
+    sampled = units(sample(time, plot["v(xdut.xint2.xsampler.bs)"], read1))
 
     transfer2 = [window for window in phase1 if window[0] > transfer1[0][1]]
-    switch2 = np.maximum(plot["v(xdut.xint2.sp)"], plot["v(xdut.xint2.sz)"])
-    opened2 = openings(time, switch2, half, transfer2)
-    u2 = units(sample(time, plot["v(xdut.u2)"], opened2))
-    return dict(opened1=opened1, u1=u1, d=d, u1_start=u1_start, opened2=opened2, u2=u2)
+    opened2 = openings(time, np.maximum(plot["v(xdut.xint2.sp)"], plot["v(xdut.xint2.sz)"]), half, transfer2)
+    read2 = rest(opened2, transfer2)
+    check_quiet(time, reset, half, opened2, read2)
+    u2 = units(held(time, plot["v(xdut.u2)"], plot["v(xdut.xint2.vx)"], common, read2, line))
+    return dict(opened1=opened1, u1=u1, d=d, u1_start=u1_start, sampled=sampled, opened2=opened2, u2=u2)
 
 
 def estimate(u1, d, u1_start, cycles=CYCLES):
@@ -47,7 +57,7 @@ def estimate(u1, d, u1_start, cycles=CYCLES):
 
 def second_integrator_error(opened1, u1, d, opened2, u2):
     """Largest deviation of an INT2 step from a2 u1 - b2 d, after its mean (the offset) is taken out.
-    Each INT2 transfer uses the u1 and d of the INT1 transfer just before it."""
+    Each INT2 transfer uses the u1 (as sampled) and d of the INT1 transfer just before it."""
     index = np.searchsorted(opened1, opened2) - 1
     valid = index >= 0
     steps = np.diff(u2[valid])
@@ -66,7 +76,7 @@ def main():
     value = estimate(found["u1"], found["d"], found["u1_start"])
     print(f"estimate = {value:.6f}")
     print(f"dc_error = {abs(value - xin):.6f}")
-    print(f"int2_step_error = {second_integrator_error(found['opened1'], found['u1'], found['d'], found['opened2'], found['u2']):.6f}")
+    print(f"int2_step_error = {second_integrator_error(found['opened1'], found['sampled'], found['d'], found['opened2'], found['u2']):.6f}")
     print(f"transfers = {len(found['u1'])}")
 
 
