@@ -1,6 +1,6 @@
 int1_linearity: first-integrator steps at 21 inputs and both DAC levels, held u1 read once S1 has opened
 
-.options klu
+.options klu reltol=1e-4
 .include sources.inc
 .include int1_linearity.stim
 .include int1_core.inc

@@ -1,5 +1,7 @@
 sleep: power-down supply current with the clocks running
 
+.options klu
+
 .include sources.inc
 
 * INPUT AND CONTROL

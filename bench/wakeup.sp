@@ -1,5 +1,7 @@
 wakeup: whole modulator from its sleep operating point, enable rises with the clocks running
 
+.options klu reltol=1e-4
+
 .include sources.inc
 
 * INPUT AND CONTROL

@@ -7,7 +7,7 @@ VREF = 0.4    # V, full scale about vmid
 A1 = 0.5      # Cs1/Cf1
 A2 = 0.25     # Cs2/Cf2
 B2 = 0.125    # Cd2/Cf2
-SETTLE = 1e-9  # s, from the last switch opening on Vx to the held reading
+SETTLE = 1.5e-9  # s, from the last switch opening on Vx to the held reading
 NODE_RATIO = 0.09  # Cp/Cf of a Vx node where the bench can't calibrate it
 
 
