@@ -3,7 +3,7 @@ int1_step: charge margin of the first integrator for a full-scale step to the to
 .include sources.inc
 .include int1_step.stim
 .include int1_core.inc
-.options klu
+.options klu reltol=1e-4
 
 .csparam vdd_half={vdd/2}
 .csparam cycles={stim_cycles}
