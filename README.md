@@ -52,6 +52,20 @@ All figures are from `signoff run signoff/pinsig.toml` on this tree on 2026-12-2
 
 The benches are the decks in bench/ (int1_step, int1_linearity, modulator, wakeup, sleep). Each feeds clocks, input and references through 50 ohm with 100 ps edges, uses the bias block and loads each block with its next stage. Python in meas/ reads the raw files where a deck's meas lines can't do the job.
 
+## CPU time
+
+The table gives each bench's CPU time at typical with one ngspice thread. Both columns were run side by side on the same shared machine, the first cut's decks and netlists against this tree (`signoff sim signoff/pinsig.toml BENCH --corner tt`), so they compare with each other rather than with an idle machine.
+
+| Bench | First cut (s) | Now (s) | Options now | What changed |
+|---|---|---|---|---|
+| int1_step | 48 | 69 | KLU, reltol=1e-4 | tighter tolerance for a converged margin |
+| int1_linearity | 577 | 782 | KLU, reltol=1e-4 | tighter tolerance, and the calibration run of Vx1 |
+| modulator, each input | 896 | 291 | KLU | 80 cycles instead of 200, KLU, one flop less in each int_ctrl |
+| wakeup | 321 | 423 | KLU, reltol=1e-4 | tighter tolerance for a converged step error |
+| sleep | 55 | 35 | KLU | KLU |
+
+The modulator runs five inputs at three corners, so it still takes about half of a whole run. Scaled by the number of runs of each bench at the three corners (including the ten mismatch samples of int1_step and the planted fault), these figures give about 19,500 CPU-seconds for the first cut and 9,500 now. The accuracy of each bench is shown in the note bench-accuracy and the cost of the modulator bench in the note modulator-cpu-time.
+
 ## Tools
 
 The project needs:
