@@ -7,7 +7,7 @@ Once S has opened and the source is off, the charge Cf1 (Vx1 - u1) plus the char
 The fix:
 - Every state is read at rest: at the end of its transfer phase, or 1.5 ns after the last switch on Vx opens if that is later. Reset must stay low until then, or the measurement fails.
 - int1_linearity runs a short second transient in which 20 fF from a bench source steps u1 twice (+0.2 V and -0.15 V at the source, 3.3 ns each) during the p1 phase after the first transfer. The capacitor is 1e-21 F in the measured run. The post fits F to the state at the end of that transfer and at the end of each step.
-- The modulator and wakeup benches can't reach u1 or Vx from the bench, so they use Cp/Cf = 0.09 for both integrators. The calibration gives 0.087 for Vx1 at typical, and the latch kickback on u2 while Vx2 floats gives 0.09 to 0.10.
+- The modulator and wakeup benches can't reach u1 or Vx from the bench, so they use Cp/Cf = 0.09 for both integrators. The calibration run alone gives 0.0857 for Vx1 at typical, 0.0763 at slow and 0.0992 at fast (reltol 1e-4), and the latch kickback on u2 while Vx2 floats gives 0.09 to 0.10 at typical.
 
 Figures at typical, from `signoff sim signoff/pinsig.toml int1_linearity --corner tt` at commit 42062f9, still at the first cut's default tolerance (reltol 1e-3) so that they compare with the first cut's 0.93 %FS:
 
