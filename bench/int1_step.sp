@@ -1,4 +1,4 @@
-int1_step: charge margin of the first integrator for a full-scale step to the top of the u1 range
+int1_step: charge margin of the first integrator for a full-scale step to the top of the u1 range, and the slope at the crossing of the longest and shortest transfers
 
 .include sources.inc
 .include int1_step.stim
@@ -8,15 +8,42 @@ int1_step: charge margin of the first integrator for a full-scale step to the to
 .csparam cycles={stim_cycles}
 
 .control
-save v(p2) v(xint1.e) v(u1) v(sz1)
+save v(p2) v(xint1.e) v(u1) v(xint1.vx) v(vcmx)
 let tstop = cycles*20e-9
 tran 0.1n $&tstop
-* the measured step is the second transfer of the group, in the p2 phase of cycle 9
+
+* LONGEST TRANSFER
+* the second transfer of the first group, in the p2 phase of cycle 9, ends at the top of the u1 range
 meas tran charge_end when v(xint1.e)=vdd_half fall=1 td=190n
 meas tran phase_end when v(p2)=vdd_half fall=1 td=190n
 meas tran u1_top find v(u1) at=199n
+meas tran cross_long when v(xint1.vx)=v(vcmx) rise=1 td=191n
 let charge_margin_ns = (phase_end - charge_end)*1e9
+
+* SHORTEST TRANSFER
+* the second transfer of the second group, in cycle 11, ends at the bottom of the range
+meas tran cross_short when v(xint1.vx)=v(vcmx) rise=1 td=231n
+meas tran u1_bottom find v(u1) at=239n
+
+* SLOPE AT THE CROSSING
+* u1 over 100 ps centred where Vx first rises through vcmx after the preset
+let t_long_a = cross_long - 50e-12
+let t_long_b = cross_long + 50e-12
+let t_short_a = cross_short - 50e-12
+let t_short_b = cross_short + 50e-12
+meas tran u_long_a find v(u1) at=$&t_long_a
+meas tran u_long_b find v(u1) at=$&t_long_b
+meas tran u_short_a find v(u1) at=$&t_short_a
+meas tran u_short_b find v(u1) at=$&t_short_b
+let slope_long_mv_ns = (u_long_b - u_long_a)*1e3/0.1
+let slope_short_mv_ns = (u_short_b - u_short_a)*1e3/0.1
+let slope_ratio = slope_short_mv_ns/slope_long_mv_ns
+
 echo "charge_margin_ns = $&charge_margin_ns"
 echo "u1_top_v = $&u1_top"
+echo "u1_bottom_v = $&u1_bottom"
+echo "slope_long_mv_ns = $&slope_long_mv_ns"
+echo "slope_short_mv_ns = $&slope_short_mv_ns"
+echo "slope_ratio = $&slope_ratio"
 .endc
 .end

@@ -24,8 +24,9 @@ def linearity_groups():
 
 
 def step_groups():
-    """A full-scale step that ends at the top of the u1 range, after one from reset."""
-    return [[(-0.5, -1), (1.0, -1)]]
+    """A full-scale step that ends at the top of the u1 range, after one from reset, then the shortest
+    transfer: a full-scale step that ends at the bottom of the range."""
+    return [[(-0.5, -1), (1.0, -1)], [(0.5, 1), (-1.0, 1)]]
 
 
 def cycles(groups):

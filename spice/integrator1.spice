@@ -3,7 +3,7 @@
 .subckt integrator1 vin vrefp vrefn vcmx vmid d p1 p2 rst ib_zcd ib_isrc u1 sp spb sz szb ovf vdd vss
 xsampler vin vrefp vrefn vcmx vx d p1 p2 sp spb sz szb vdd vss sampler1
 xzcd vx vcmx zen vdd ib_zcd sz szb vdd vss zcd
-xsource u1 vx vcmx e sz ib_isrc vdd vss isrc
+xsource u1 vx vcmx e sp sz ib_isrc vdd vss isrc
 xcontrol p2 sz rst u1 vx vcmx vmid sp spb e zen ovf vdd vss int_ctrl
 
 * FEEDBACK CAPACITOR

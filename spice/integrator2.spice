@@ -3,7 +3,7 @@
 .subckt integrator2 u1 s1p s1pb s1z s1zb vrefp vrefn vcmx vmid d p1 p2 rst ib_zcd ib_isrc u2 ovf vdd vss
 xsampler u1 vmid vrefp vrefn vcmx vx d p1 p2 s1p s1pb s1z s1zb sp spb sz szb vdd vss sampler2
 xzcd vx vcmx zen zen ib_zcd sz szb vdd vss zcd
-xsource u2 vx vcmx e sz ib_isrc vdd vss isrc
+xsource u2 vx vcmx e sp sz ib_isrc vdd vss isrc
 xcontrol p1 sz rst u2 vx vcmx vmid sp spb e zen ovf vdd vss int_ctrl
 
 * FEEDBACK CAPACITOR
