@@ -49,6 +49,17 @@ carries I_t/33 whatever the thresholds. W = 20 keeps M4
 near weak inversion over the last 100 mV of the approach,
 where the current must rise steeply below vcmx.
 Bulks on vdd keep the well off cs.} 780 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPf W=4 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=l90 lab=nd}
+C {lab_pin.sym} 1180 0 0 0 {name=l91 lab=ib}
+C {lab_pin.sym} 1220 -30 0 0 {name=l92 lab=vdd}
+C {lab_pin.sym} 1220 0 0 0 {name=l93 lab=vdd}
+T {MPf keeps about 5 uA in nd at all times,
+so the output never falls below about 20 uA
+while e is high, however far past vcmx the
+detector trips. Without it a detector offset
+of a few mV above vcmx cost the full-scale step
+1 to 3 ns at the slow corner.} 1160 -200 0 0 0.15 0.15 {}
 T {NMOS MIRROR} 1380 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MN1 W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l24 lab=nd}
