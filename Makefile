@@ -8,7 +8,7 @@ CONFIG := signoff/pinsig.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists stimulus typ corners test clean
+.PHONY: all netlists stimulus typ corners crossings overload test clean
 
 all: netlists
 
@@ -41,6 +41,27 @@ corners: netlists
 	$(SIGNOFF) sim $(CONFIG) modulator --corner slow
 	$(SIGNOFF) sim $(CONFIG) modulator --corner fast
 	$(SIGNOFF) sim $(CONFIG) int1_step --corner slow
+
+# CROSSINGS
+# Each block's shortest bench once at the corners that the specification's ranges allow but the sign-off
+# configuration does not hold. int1_step covers both integrators' blocks, bias and ctrl; sleep covers the
+# power-down state; the modulator at an input of 0 covers the latch and the loop. Results go to doc/crossings.md.
+CROSSINGS := slow ss_cold_low_rc ff_hot_low_supply ff_hot_low_supply_high_rc
+RUN_CORNER := $(PYTHON) bench/run_corner.py
+
+crossings: netlists
+	status=0; for corner in $(CROSSINGS); do \
+	    echo "== int1_step $$corner"; $(RUN_CORNER) bench/int1_step.sp $$corner --out build/crossings/int1_step/$$corner || status=1; \
+	    echo "== sleep $$corner"; $(RUN_CORNER) bench/sleep.sp $$corner --out build/crossings/sleep/$$corner || status=1; \
+	    echo "== modulator $$corner"; SIGNOFF_XIN=0 $(RUN_CORNER) bench/modulator.sp $$corner --out build/crossings/modulator/$$corner --post meas/modulator.py || status=1; \
+	done; exit $$status
+
+# OVERLOAD RUN
+# +1.2 FS and -1.2 FS for 20 cycles each, then 0.5 FS, on transistors at the slow and fast corners.
+overload: netlists
+	status=0; for corner in slow fast; do \
+	    echo "== overload $$corner"; $(RUN_CORNER) bench/overload.sp $$corner --out build/overload/$$corner --post meas/overload.py || status=1; \
+	done; exit $$status
 
 # TESTS AND SIGN-OFF
 test: netlists

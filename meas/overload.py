@@ -77,7 +77,7 @@ def figures(plot, vdd, release=RELEASE):
     opened = openings(time, switch, half, transfer)
     u1 = units(sample(time, plot["v(xdut.u1)"], opened))
     d = bits(time, plot["v(xdut.d)"], opened, half)
-    skipped = int(round((transfer[0][0] - back) / PERIOD))
+    skipped = int((transfer[0][0] - back) // PERIOD)
     found["recovery_cycles"] = skipped + recovery(u1, d)
     found["estimate_after"] = window_estimate(u1, d, len(u1) - WINDOW)
     return found
