@@ -28,7 +28,7 @@ vz_small z_small_drive 0 {vdd}
 rz_small z_small_drive z_small 50
 
 * FULL-SCALE STEP
-x1 out_full_dut vx_full vcmx e z_full ib_full vdd_full 0 isrc
+x1 out_full_dut vx_full vcmx e preset z_full ib_full vdd_full 0 isrc
 vsense_full out_full_dut out_full 0
 xcf1a vx_full out_full sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 xcf1b vx_full out_full sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
@@ -41,7 +41,7 @@ cwire_full out_full 0 20f
 xmpreset_full out_full preset 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SMALL STEP
-x2 out_small_dut vx_small vcmx e z_small ib_small vdd_small 0 isrc
+x2 out_small_dut vx_small vcmx e preset z_small ib_small vdd_small 0 isrc
 vsense_small out_small_dut out_small 0
 xcf1c vx_small out_small sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 xcf1d vx_small out_small sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1

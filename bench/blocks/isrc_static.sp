@@ -26,7 +26,9 @@ rz z_drive z 50
 vout out_hold 0 0.75
 vsense out out_hold 0
 
-x1 out vx vcmx e z ib vdd_block 0 isrc
+vp p_drive 0 0
+rp p_drive p 50
+x1 out vx vcmx e p z ib vdd_block 0 isrc
 
 .control
 save i(vsense) i(vblock) i(vvx) v(vdd) v(x1.tail)

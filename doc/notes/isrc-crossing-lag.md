@@ -17,3 +17,5 @@ The first cut, with a 30 uA tail and PMOS gain 2, crossed at 34 mV/ns at tt with
 The slope differs between steps: 114 and 112 mV/ns (full and small) at tt, 65 and 74 mV/ns at slow, 177 and 154 mV/ns at fast. Any delay between the crossing and the instant the sampling capacitor leaves vx turns this difference into an input-dependent error, so the integrator benches must show its size.
 
 Later cuts shortened the output mirror to 8/0.15 (pg follows nd), and the crossing current was then set by a 1:57 split at NMOS gain 7, about 10 uA. The offset that this lag caused is in zcd-delay-offset.
+
+The reworked source (doc/isrc.md) starts its tail with the preset, keeps a standing current in the NMOS mirror and gives the mirrors gain 2 each at small nodes. The slope of u1 at the crossing of the longest and shortest transfers is now 152 and 165 mV/ns at tt, 64 and 86 at slow and 250 and 235 at fast (int1_step, commit ae0cbb2), a ratio of 0.94 to 1.33 against 5.7 before. The mirrors still lag the falling current, so the slope is three to seven times what the static crossing current gives.

@@ -8,3 +8,5 @@ The fixes:
 - Ckn, about 9 fF from e to nd, which lifts nd towards MN1's threshold as e rises.
 
 The block now reaches the crossing in 2.29 ns (full) and 2.45 ns (small) at tt and in 2.95 ns and 2.74 ns at slow. A 133 fF kick capacitor from eb onto pg was also simulated. It cut the full step to 1.99 ns at tt (2.28 ns without it in the same run set), but the crossing slope rose from 117 to 182 mV/ns and split from the small step's 122 mV/ns, so it was not kept.
+
+Ckn is gone in the reworked source. The tail now starts with the preset, so the pair and the NMOS mirror have settled at the preset level of vx when e rises, and a standing current keeps nd biased between transfers (isrc-preset-fight, isrc-standing-current).

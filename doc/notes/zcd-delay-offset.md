@@ -12,3 +12,5 @@ The fix, found by sweeping the detector and the charge source in the first-integ
 The offset from the drift of alternating-bit pairs fell from 40.7 mV to 14.7 mV at typical. The slow corner still misses the charge margin with these sizes, which is listed in signoff/pending.
 
 Two later changes moved the offset further. The PMOS halves of the S switch went from W = 4 and 2 to W = 1 (s-switch-charge), and the diff-to-single stage was cut to 2/0.15 and 4/0.15 for power (power-detector-tails). The int1_linearity offset at typical is now 11.2 mV.
+
+The offset at fast (33.5 mV) was later taken up by an early trip of the first detector (zcd-early-trip).
