@@ -1,0 +1,15 @@
+# Overload recovery
+
+int_ctrl flags a transfer whose detector never resets after the preset or never flips before the phase ends, and two flags in a row reset both integrators for one cycle (ctrl). The overload run shows that rule on transistors.
+
+bench/overload.sp drives the whole modulator through 50 ohm from reset at 0.5 FS, then at +1.2 FS for 20 cycles, at -1.2 FS for 20 cycles, and back at 0.5 FS for 100 cycles. The input moves in p2 at 491, 891 and 1291 ns, so the p1 at 500, 900 and 1300 ns samples the new level. `make overload` runs it at the slow and fast corners through bench/run_corner.py, and meas/overload.py reads the record:
+
+| Figure | Meaning |
+|---|---|
+| resets_high, resets_low | rising edges of the integrators' reset during the +1.2 FS and -1.2 FS bursts |
+| recovery_cycles | cycles after the return to 0.5 FS at which the first 50-transfer window starts whose input estimate, mean(d) + (u1[last] - u1[first - 1])/(a1 50), is within 0.05 FS of 0.5, with every later window also within it |
+| estimate_after | the input estimate over the last 50 transfers of the record |
+
+The measurement fails on a record that shows no release from the pin reset, that is still in reset five cycles after the return, that ends before 70 cycles after the return, or whose estimate never settles. tests/test_overload.py checks it on synthetic records with known resets and a known stuck stretch.
+
+## Results
