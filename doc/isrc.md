@@ -97,3 +97,20 @@ int1_step prints the slope of u1 over 100 ps centred where vx first rises throug
 The first cut gave 47 and 268 mV/ns at typical, a ratio of 5.7. At slow the shortest transfer of this bench ends at 0.39 V rather than 0.25 V, because one p1 of reset does not bring u1 back to vmid there (int_ctrl's reset switches are minimum size), so it is somewhat shorter than the bench intends.
 
 The slope at the crossing is still three to seven times what the static current gives (about 40 mV/ns at typical). The mirrors lag the falling input current over the approach, and the lag is larger at fast, where the approach is quicker. The lag is nearly the same for long and short transfers because every transfer starts from a settled pair and NMOS mirror.
+
+## Integrator and modulator figures
+
+`signoff sim signoff/pinsig.toml BENCH --corner CORNER` on commit ae0cbb2, schematic. The modulator was run at all five inputs at slow, at -0.8 and 0.8 at fast and at 0.8 at typical; the other inputs were not run on this cut.
+
+| Row | Bench, figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| charge_margin | int1_step, charge_margin_ns | at least 1.5 | 4.93 | 2.78 | 5.75 |
+| charge_margin_mismatch | int1_step, 10 fixed seeds | at least 1.5 | | 1.81 to 3.80 | |
+| linearity | int1_linearity, inl_pct | at most 0.1 | 1.46 | 4.22 | 1.71 |
+| offset | int1_linearity, offset_mv | reported | -5.0 | -12.4 | 9.5 |
+| function | modulator, dc_error | at most 0.05 | 0.033 (0.8 only) | 0.028 to 0.036 | 0.010 (-0.8), 0.011 (0.8) |
+| int2_memory | modulator, int2_step_error | at most 0.05 | 0.040 (0.8 only) | 0.032 to 0.048 | 0.054 (-0.8), 0.0502 (0.8) |
+| active_power | modulator, power_mw | at most 2 | 1.58 (0.8 only) | 1.11 to 1.21 | 1.70 (-0.8), 1.75 (0.8) |
+| wakeup | wakeup, step_error_pct | at most 1 | 1.66 | 1.62 | 2.34 |
+
+The linearity and wakeup rows read held values of u1, and both follow the start level of a step rather than the slope of the crossing (note int1-linearity-open).

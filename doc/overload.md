@@ -13,3 +13,12 @@ bench/overload.sp drives the whole modulator through 50 ohm from reset at 0.5 FS
 The measurement fails on a record that shows no release from the pin reset, that is still in reset five cycles after the return, that ends before 70 cycles after the return, or whose estimate never settles. tests/test_overload.py checks it on synthetic records with known resets and a known stuck stretch.
 
 ## Results
+
+`make overload` on commit 1f04ccb (the circuit of ae0cbb2), schematic:
+
+| Corner | resets_high | resets_low | recovery_cycles | estimate_after |
+|---|---|---|---|---|
+| slow (ss, 1.71 V, -40 C) | 1 | 1 | 3 | 0.466 |
+| fast (ff, 1.89 V, 85 C) | 1 | 1 | 3 | 0.501 |
+
+The two-flag rule fires once in each burst at both corners, and the first 50-transfer window that is within 0.05 FS of 0.5, with every later one, starts three cycles after the return. The estimate over the last 50 transfers carries the integrator offset of each corner (-0.03 FS at slow). The model side of the overload run is not built.
