@@ -1,7 +1,7 @@
 * integrator2: second CBSC integrator, samples u1 in p2 and transfers in p1
 
-.subckt integrator2 u1 s1p s1pb s1z s1zb vrefp vrefn vcmx vmid d p1 p2 rst ib_zcd ib_isrc u2 ovf vdd vss
-xsampler u1 vmid vrefp vrefn vcmx vx d p1 p2 s1p s1pb s1z s1zb sp spb sz szb vdd vss sampler2
+.subckt integrator2 u1 s1p s1pb s1z vrefp vrefn vcmx vmid d p1 p2 rst ib_zcd ib_isrc u2 ovf vdd vss
+xsampler u1 vmid vrefp vrefn vcmx vx d p1 p2 s1p s1pb s1z sp spb sz szb vdd vss sampler2
 xzcd vx vcmx zen zen ib_zcd sz szb vdd vss zcd
 xsource u2 vx vcmx e sp sz ib_isrc vdd vss isrc
 xcontrol p1 sz rst u2 vx vcmx vmid sp spb e zen ovf vdd vss int_ctrl

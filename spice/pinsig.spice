@@ -7,7 +7,7 @@
 xctrl p1 p2 en rst ovf1 ovf2 p1g p2g sleep irst vdd vss ctrl
 xbias ibias sleep ib_zcd1 ib_zcd2 ib_isrc1 ib_isrc2 vcmx vmid vrefp vrefn vdd vss bias
 xint1 vin vrefp vrefn vcmx vmid d p1g p2g irst ib_zcd1 ib_isrc1 u1 sp1 spb1 sz1 szb1 ovf1 vdd vss integrator1
-xint2 u1 sp1 spb1 sz1 szb1 vrefp vrefn vcmx vmid d p1g p2g irst ib_zcd2 ib_isrc2 u2 ovf2 vdd vss integrator2
+xint2 u1 sp1 spb1 sz1 vrefp vrefn vcmx vmid d p1g p2g irst ib_zcd2 ib_isrc2 u2 ovf2 vdd vss integrator2
 xlatch u2 vmid p1g d db vdd vss latch
 
 * OUTPUT

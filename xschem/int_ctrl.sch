@@ -57,28 +57,29 @@ T {About 250 ohm: 300 fF from 1.25 V to
 under 1 mV in 0.6 ns, the ff preset less margin} 40 330 0 0 0.15 0.15 {}
 
 T {RESET SWITCHES} 380 220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MNrx W=1 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MNrx W=2 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l29 lab=vcmx}
 C {lab_pin.sym} 380 300 0 0 {name=l30 lab=rst}
 C {lab_pin.sym} 420 330 0 0 {name=l31 lab=vx}
 C {lab_pin.sym} 420 300 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=MPrx W=1 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=MPrx W=2 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l33 lab=vcmx}
 C {lab_pin.sym} 580 300 0 0 {name=l34 lab=rstb}
 C {lab_pin.sym} 620 330 0 0 {name=l35 lab=vx}
 C {lab_pin.sym} 620 300 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=MNru W=1 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=MNru W=4 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l37 lab=vmid}
 C {lab_pin.sym} 780 300 0 0 {name=l38 lab=rst}
 C {lab_pin.sym} 820 330 0 0 {name=l39 lab=out}
 C {lab_pin.sym} 820 300 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MPru W=2 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 300 0 0 {name=MPru W=8 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l41 lab=vmid}
 C {lab_pin.sym} 980 300 0 0 {name=l42 lab=rstb}
 C {lab_pin.sym} 1020 330 0 0 {name=l43 lab=out}
 C {lab_pin.sym} 1020 300 0 0 {name=l44 lab=vdd}
 T {Reset holds Vx at vcmx and the output at vmid, the zero state.
-Minimum size: they settle over several cycles, and their junctions load Vx.} 380 340 0 0 0.15 0.15 {}
+The output pair settles u1 within one p1 at slow (about 1 ns).
+At minimum size it took about 6 ns there, so a reset left u1 off vmid.} 380 340 0 0 0.15 0.15 {}
 
 T {OVERLOAD FLAG} -60 460 0 0 0.3 0.3 {}
 C {sky130_stdcells/dfrtn_1.sym} 0 560 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}

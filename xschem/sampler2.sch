@@ -42,17 +42,17 @@ C {lab_pin.sym} 620 30 0 0 {name=l19 lab=bs}
 C {lab_pin.sym} 620 0 0 0 {name=l20 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=MNs1z W=2.5 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l21 lab=u1}
-C {lab_pin.sym} 780 0 0 0 {name=l22 lab=s1z}
+C {lab_pin.sym} 780 0 0 0 {name=l22 lab=s1zl}
 C {lab_pin.sym} 820 30 0 0 {name=l23 lab=bs}
 C {lab_pin.sym} 820 0 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MPs1z W=5 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l25 lab=u1}
-C {lab_pin.sym} 980 0 0 0 {name=l26 lab=s1zb}
+C {lab_pin.sym} 980 0 0 0 {name=l26 lab=s1zlb}
 C {lab_pin.sym} 1020 30 0 0 {name=l27 lab=bs}
 C {lab_pin.sym} 1020 0 0 0 {name=l28 lab=vdd}
 T {Driven by the first integrator's preset and detector, so Cs2 follows u1
-through the preset and leaves it at the crossing, with Cs1.
-u1 spans 0 to 1.25 V.} 380 40 0 0 0.15 0.15 {}
+through the preset and leaves it just after Cs1 leaves Vx1.
+u1 spans 0 to 1.3 V.} 380 40 0 0 0.15 0.15 {}
 
 T {INPUT-SIDE SWITCHES} 1180 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MNsm W=1 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -164,6 +164,16 @@ C {sky130_stdcells/inv_1.sym} 1600 340 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPW
 C {lab_pin.sym} 1560 340 0 0 {name=l103 lab=dnb}
 C {lab_pin.sym} 1640 340 0 0 {name=l104 lab=dn}
 
+C {sky130_stdcells/inv_1.sym} 1800 340 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1760 340 0 0 {name=l110 lab=s1z}
+C {lab_pin.sym} 1840 340 0 0 {name=l111 lab=s1zlb}
+C {sky130_stdcells/inv_1.sym} 2000 340 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1960 340 0 0 {name=l112 lab=s1zlb}
+C {lab_pin.sym} 2040 340 0 0 {name=l113 lab=s1zl}
+T {Both halves of the u1 switch open one and two gates after the first
+integrator's S, at every level of u1. With the detector's own zb on the
+PMOS half, Cs2 left u1 early above about 1 V and u1 sped up before Cs1 left.} 1760 380 0 0 0.15 0.15 {}
+
 T {PORTS} -60 460 0 0 0.3 0.3 {}
 C {ipin.sym} 0 520 0 0 {name=p1 lab=u1}
 C {ipin.sym} 0 540 0 0 {name=p2 lab=vmid}
@@ -177,7 +187,6 @@ C {ipin.sym} 0 680 0 0 {name=p9 lab=p2}
 C {ipin.sym} 0 700 0 0 {name=p10 lab=s1p}
 C {ipin.sym} 0 720 0 0 {name=p11 lab=s1pb}
 C {ipin.sym} 0 740 0 0 {name=p12 lab=s1z}
-C {ipin.sym} 0 760 0 0 {name=p13 lab=s1zb}
 C {ipin.sym} 0 780 0 0 {name=p14 lab=s2p}
 C {ipin.sym} 0 800 0 0 {name=p15 lab=s2pb}
 C {ipin.sym} 0 820 0 0 {name=p16 lab=s2z}
