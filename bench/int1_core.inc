@@ -9,3 +9,14 @@ xint2 u1 sp1 spb1 sz1 vrefp vrefn vcmx vmid d p1g p2g irst ib_zcd2 ib_isrc2 u2 o
 cw_d d vss 15f
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
+
+* LEAF CELLS
+* signoff replaces every cell that a configuration lists with its own netlist. A configuration that
+* lists only the drawn first integrator takes its neighbours from these schematic netlists.
+.include ../build/xschem/sampler1.spice
+.include ../build/xschem/sampler2.spice
+.include ../build/xschem/zcd.spice
+.include ../build/xschem/isrc.spice
+.include ../build/xschem/int_ctrl.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/ctrl.spice
