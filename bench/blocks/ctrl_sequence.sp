@@ -74,10 +74,11 @@ meas tran irst_after max v(irst) from=612n to=650n
 let failures = failures + (irst_after gt vh)
 
 * RST
-* irst follows rst at once, and is released on the p1 edge at 790.05 ns
+* irst follows rst both ways through the or3b, and the sequence is not restarted
 meas tran irst_rst find v(irst) at=652n
-meas tran trel_rst when v(irst)=$&vh fall=1 td=665n
-let failures = failures + (irst_rst lt vh) + (trel_rst lt 790.05e-9) + (trel_rst gt 791.5e-9)
+meas tran trel_rst when v(irst)=$&vh fall=1 td=655n
+meas tran irst_seq max v(irst) from=666n to=830n
+let failures = failures + (irst_rst lt vh) + (trel_rst lt 663.75e-9) + (trel_rst gt 665.0e-9) + (irst_seq gt vh)
 
 * SECOND SLEEP
 meas tran irst_s2 find v(irst) at=837n
