@@ -164,3 +164,27 @@ Found in simulation
      - serious
      - The linearity and wakeup measurements read u1 less Vx1's distance from vcmx. Note meas-held-output.
      - tests of the held output in tests/test_measurements.py; linearity, wakeup
+   * - 21
+     - Cs1 left short of its charge through the DAC switches
+     - The source's current through Cs1 dropped 18 to 20 mV across the vrefp switch and 6 mV across the vrefn switch when S opened, so function_typ read 0.050 FS at tt and 0.8.
+     - serious
+     - MPrp 40/0.35 and MNrn 12/0.15. Note sampler1-dac-lag.
+     - function_typ, function, offset
+   * - 22
+     - NMOS mirror mismatch in the charge source
+     - With MN1 and MN2 at minimum length one fixed-seed sample at slow kept 1.07 ns of charge margin.
+     - serious
+     - MN1 4/0.3 and MN2 8/0.3. Note isrc-mirror-mismatch.
+     - charge_margin_mismatch
+   * - 23
+     - The latch read u2 while Vx2 rested high
+     - After a reset at -0.8 at fast, u2 read 0.32 units above its held value, d stayed at +1 for a second cycle and the loop overloaded.
+     - serious
+     - u2 load from 150 fF to 375 fF. Note int2-start-overload.
+     - function at fast and -0.8
+   * - 24
+     - The wakeup figure rested on an assumed node ratio
+     - The figure moved from 1.66 to 1.97 % at tt over Cp/Cf from 0.05 to 0.13.
+     - moderate
+     - The wakeup deck calibrates Vx1's charge line in a second short run, as int1_linearity does. Note wakeup-node-ratio.
+     - wakeup; the calibration test in tests/test_measurements.py

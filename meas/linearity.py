@@ -17,19 +17,20 @@ SPAN = 2 * A1 * VREF   # V, the step range at one DAC level
 DWELL = 2e-9           # s, least length of a calibration step
 
 
-def charge_line(plot, vdd):
+def charge_line(plot, vdd, prefix=""):
     """Vx1's charge line from the calibration run. After the first transfer the bench steps u1 through a
     small capacitor while S is open and the source is off. The held state at the end of that transfer and
-    the end of every step that lasts DWELL are fitted."""
+    the end of every step that lasts DWELL are fitted. prefix names the instance that holds the integrator
+    (xdut. in the whole-modulator benches)."""
     time, half = plot["time"], vdd / 2
     phase1, phase2 = windows(time, plot["v(p1)"], half), windows(time, plot["v(p2)"], half)
     check_phases(phase1, phase2)
-    reset = plot["v(irst)"]
+    reset = plot[f"v({prefix}irst)"]
     released = crossings(time, reset, half, False)
     transfer = [window for window in phase2 if len(released) and window[0] > released[0]]
     if not transfer:
         raise MeasureError("the calibration run has no transfer after reset")
-    switch = np.maximum(plot["v(sp1)"], plot["v(sz1)"])
+    switch = np.maximum(plot[f"v({prefix}sp1)"], plot[f"v({prefix}sz1)"])
     opened = openings(time, switch, half, transfer[:1])
     first = rest(opened, transfer[:1])[0]
     stop = transfer[1][0] if len(transfer) > 1 else time[-1]
@@ -40,7 +41,7 @@ def charge_line(plot, vdd):
     quiet = (time >= opened[0]) & (time <= instants[-1])
     if (switch[quiet] > half).any() or (reset[quiet] > half).any():
         raise MeasureError("S closes or reset rises during the calibration")
-    state = plot["v(u1)"], plot["v(xint1.vx)"], plot["v(vcmx)"]
+    state = plot[f"v({prefix}u1)"], plot[f"v({prefix}xint1.vx)"], plot["v(vcmx)"]
     return calibrate(time, *state, instants, degree=1 if len(instants) < 5 else 2)
 
 

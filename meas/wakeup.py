@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from linearity import charge_line
 from rawfile import transient
 from transfers import (NODE_RATIO, ChargeLine, MeasureError, bits, check_phases, check_quiet, crossings, held, openings, rest,
                        units, windows, worst)
@@ -57,8 +58,11 @@ def step_error(ends, d, step, enabled, settled=SETTLED):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    ends, d, step, enabled = steps(transient(folder / "wakeup.raw"), float(os.environ["SIGNOFF_VDD"]))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    line = charge_line(transient(folder / "wakeup_calibration.raw"), vdd, prefix="xdut.")
+    ends, d, step, enabled = steps(transient(folder / "wakeup.raw"), vdd, line)
     print(f"step_error_pct = {step_error(ends, d, step, enabled):.6f}")
+    print(f"node_ratio = {line.ratio:.5f}")
     first = ends[0] - enabled
     print(f"first_step_ns = {first * 1e9:.3f}")
 

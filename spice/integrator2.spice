@@ -18,10 +18,12 @@ xcf2g vx u2 sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
 xcf2h vx u2 sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
 
 * OUTPUT LOAD
-* u2 drives only the latch, so it is about 150 fF lighter than u1, and the same charge source crossed
-* at four times the slope. With 150 fF of MIM the worst step error against a2 u1 - b2 d fell from
-* 0.16 to 0.04 units in a 40-cycle run at typical.
-xcu2 u2 vss sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1
+* u2 drives only the latch, so without a load the same charge source crosses at four times u1's slope.
+* The latch reads u2 while Vx2 still rests above vcmx, so u2 reads high by 1.09 (Vx2 - vcmx). With
+* 150 fF that was 0.31 units at fast, and after a reset at -0.8 the latch kept d at +1 for a second
+* cycle and the loop overloaded. 375 fF brings Vx2's rest level to less than half and still leaves INT2's
+* opening 2.1 ns or more before p1 falls at slow.
+xcu2 u2 vss sky130_fd_pr__cap_mim_m3_1 W=13.5 L=13.5 MF=1
 
 * ESTIMATED WIRE LOADS
 cw_vx vx vss 10f

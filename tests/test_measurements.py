@@ -192,6 +192,15 @@ def test_calibration_finds_the_node_capacitance(tmp_path, ratio):
     assert line.ratio == pytest.approx(ratio, rel=0.01)
 
 
+def test_wakeup_calibration_reads_the_modulator_nodes(tmp_path):
+    path, calibration = tmp_path / "lin.raw", tmp_path / "cal.raw"
+    synthetic.linearity_record(path, calibration, ratio=0.12, prefix="xdut.")
+    line = linearity.charge_line(transient(calibration), synthetic.VDD, prefix="xdut.")
+    assert line.ratio == pytest.approx(0.12, rel=0.01)
+    with pytest.raises(RawError, match="no vector"):
+        linearity.charge_line(transient(calibration), synthetic.VDD)
+
+
 def test_calibration_of_a_curved_node():
     # Cp/Cf of 0.1 at vcmx, rising by 0.2 per volt of excess: five readings fix the quadratic.
     time = np.linspace(0, 10e-9, 11)

@@ -61,12 +61,12 @@ detector trips. Without it a detector offset
 of a few mV above vcmx cost the full-scale step
 1 to 3 ns at the slow corner.} 1160 -200 0 0 0.15 0.15 {}
 T {NMOS MIRROR} 1380 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MN1 W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MN1 W=4 L=0.3 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l24 lab=nd}
 C {lab_pin.sym} 1380 0 0 0 {name=l25 lab=nd}
 C {lab_pin.sym} 1420 30 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} 1420 0 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MN2 W=4 L=0.15 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MN2 W=8 L=0.3 nf=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l28 lab=pg}
 C {lab_pin.sym} 1580 0 0 0 {name=l29 lab=nd}
 C {lab_pin.sym} 1620 30 0 0 {name=l30 lab=vss}
@@ -76,9 +76,9 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l32 lab=ndb}
 C {lab_pin.sym} 1780 0 0 0 {name=l33 lab=ndb}
 C {lab_pin.sym} 1820 30 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 1820 0 0 0 {name=l35 lab=vss}
-T {Gain 2 at minimum length, so nd stays a small node.
-MN1b loads M4b as MN1 loads M4, so both pair
-drains sit at one voltage at the crossing.} 1380 50 0 0 0.15 0.15 {}
+T {Gain 2 at L = 0.3. At minimum length the pair's
+mismatch moved the crossing current by a third at slow.
+MN1b only sinks M4b's share of the tail.} 1380 50 0 0 0.15 0.15 {}
 T {OUTPUT MIRROR} 2180 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=MP1 W=8 L=0.15 nf=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 30 0 0 {name=l36 lab=p1x}

@@ -55,12 +55,12 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l23 lab=vrefp}
 C {lab_pin.sym} 980 0 0 0 {name=l24 lab=dp}
 C {lab_pin.sym} 1020 30 0 0 {name=l25 lab=bot}
 C {lab_pin.sym} 1020 0 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPrp W=10 L=0.35 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPrp W=40 L=0.35 nf=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l27 lab=vrefp}
 C {lab_pin.sym} 1180 0 0 0 {name=l28 lab=dpb}
 C {lab_pin.sym} 1220 30 0 0 {name=l29 lab=bot}
 C {lab_pin.sym} 1220 0 0 0 {name=l30 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MNrn W=4 L=0.15 nf=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=MNrn W=12 L=0.15 nf=4 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l31 lab=vrefn}
 C {lab_pin.sym} 1380 0 0 0 {name=l32 lab=dn}
 C {lab_pin.sym} 1420 30 0 0 {name=l33 lab=bot}
@@ -70,9 +70,9 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l35 lab=vrefn}
 C {lab_pin.sym} 1580 0 0 0 {name=l36 lab=dnb}
 C {lab_pin.sym} 1620 30 0 0 {name=l37 lab=bot}
 C {lab_pin.sym} 1620 0 0 0 {name=l38 lab=vdd}
-T {Cs1 current at the crossing (9 uA) flows
-through these, so they are wide: about
-500 ohm keeps the bottom plate within 5 mV.
+T {Cs1 keeps the charge it holds when S opens, and the
+source still drives about 18 uA through it then (tt).
+About 250 ohm keeps the bottom plate within 5 mV.
 vrefp leans on the PMOS, vrefn on the NMOS.} 980 50 0 0 0.15 0.15 {}
 
 T {TRANSFER SWITCHES} 1780 -120 0 0 0.3 0.3 {}

@@ -112,10 +112,11 @@ def settle(time, output, virtual, rise, opening, state, rest, ratio):
 
 
 def linearity_record(path, calibration_path, inputs=np.linspace(-1, 1, 21), gain=0.5, bow=0.0, ratio=0.09,
-                     calibrated_ratio=None, swapped=False):
+                     calibrated_ratio=None, swapped=False, prefix=""):
     """The first-integrator benches' probes: groups of two transfers from reset, (x, -1) then (x, +1), with
     step gain (x - d) Vref + bow x^2 Vref. The calibration record steps u1 while Vx floats on a node of
-    calibrated_ratio (the same as ratio unless given)."""
+    calibrated_ratio (the same as ratio unless given). prefix goes before the integrator's nodes in the
+    calibration record, as in the whole-modulator benches."""
     groups = [[(x, -1), (x, 1)] for x in inputs]
     table = [(0.0, 1, True)] * 4
     for group in groups:
@@ -166,6 +167,7 @@ def linearity_record(path, calibration_path, inputs=np.linspace(-1, 1, 21), gain
     moved = 0.2 * kick   # u1 per volt of kick
     u += moved
     vx += moved / factor
-    names = ["time", "v(p1)", "v(p2)", "v(irst)", "v(u1)", "v(sp1)", "v(sz1)", "v(xint1.vx)", "v(vcmx)", "v(kick)"]
+    names = ["time", "v(p1)", "v(p2)"] + [f"v({prefix}{node})" for node in ("irst", "u1", "sp1", "sz1", "xint1.vx")]
+    names += ["v(vcmx)", "v(kick)"]
     write_raw(calibration_path, names, [time, p1, p2, irst, u, sp, sz, vx, np.full_like(time, VCMX), kick])
     return table

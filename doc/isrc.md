@@ -39,7 +39,7 @@ The input p is new in this cut. It is int_ctrl's preset output (the node sp insi
 | x1 | sky130_fd_sc_hd nor2_2 | eb = not (e or p) |
 | M4, M4b | pfet_01v8_lvt 20/0.35 (4 fingers), 640/0.35 (128 fingers) | split 1:32, M4 near weak inversion over the last 100 mV |
 | MPf | pfet_01v8 4/1 | standing current, about 5 uA |
-| MN1, MN2, MN1b | nfet_01v8 2/0.15, 4/0.15 (2 fingers), 64/0.15 (32 fingers) | NMOS gain 2, small nodes |
+| MN1, MN2, MN1b | nfet_01v8 4/0.3, 8/0.3 (2 fingers), 64/0.15 (32 fingers) | NMOS gain 2, at L = 0.3 for matching (note isrc-mirror-mismatch) |
 | MP1, MP1c | pfet_01v8 8/0.15 (2 fingers), pfet_01v8_lvt 4/0.5 | mirror input, self-cascoded |
 | M5, M5c | pfet_01v8 16/0.15 (4 fingers), pfet_01v8_lvt 8/0.5 (2 fingers) | PMOS gain 2, self-cascoded output |
 | MPz | pfet_01v8 8/0.15 (2 fingers) | kill switch on z |
@@ -69,7 +69,7 @@ Headroom at 1.71 V and u = 1.29 V. The self-cascode leaves vdd - oc = 0.28 to 0.
 
 Current at the detector's trip point. The detector flips about 10 mV below vcmx nominally, and its offset and the pair's move that point by several millivolts either way. Past vcmx the pair's share falls by half every 30 to 40 mV, so without the standing current a detector that trips late waits on a source that is dying away: with the same sizes and no MPf, 4 of the 10 fixed-seed samples at slow missed the margin (-0.56 to 2.50 ns, charge-end sigma 0.91 ns), and 2 still missed with 2.4 uA standing (1.34 to 3.60 ns). With 5 uA the output stays above 20 uA past the crossing, so a late trip costs its offset over a slope that no longer falls, and the worst sample keeps 1.81 ns (charge-end sigma 0.67 ns).
 
-Charge budget at slow. The step starts 2.2 ns after p2 rises (clock buffers and the 1.6 ns preset), crosses 3.5 ns after e rises, and e falls 1.0 ns after the crossing through the detector and int_ctrl's and4. That leaves 2.78 ns before p2 falls, against 1.5 ns locked, and 1.3 ns above the row for mismatch. The ten fixed-seed samples give 1.81 to 3.80 ns.
+Charge budget at slow. The step starts 2.2 ns after p2 rises (clock buffers and the 1.6 ns preset), crosses about 3.0 ns after e rises, and e falls 1.0 ns after the crossing through the detector and int_ctrl's and4. That leaves 3.34 ns before p2 falls, against 1.5 ns locked, and 1.8 ns above the row for mismatch. The ten fixed-seed samples give 2.66 to 4.01 ns. With the NMOS mirror at minimum length they gave 1.07 to 3.80 ns, because its pair's threshold spread (7.5 mV) moved the crossing current by up to a third.
 
 ## Static figures
 
@@ -77,40 +77,40 @@ From bench/blocks/isrc_static.sp (`python3 bench/run_corner.py bench/blocks/isrc
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Output at vx = vcmx, u = 0.75 V (uA) | 29.1 | 22.6 | 36.6 |
-| Spread of that current from u = 0.25 V to 1.25 V (%) | 6.4 | 5.7 | 8.6 |
-| Output at vx = 0.1 V (uA) | 308 | 270 | 316 |
-| Largest load of the block on vx (fF) | 46 | 33 | 52 |
-| Idle current with e low (uA, the 10 uA bias line included) | 25.5 | 24.9 | 26.6 |
-| Sleep current (nA) | 0.15 | 0.08 | 7.4 |
+| Output at vx = vcmx, u = 0.75 V (uA) | 25.7 | 23.3 | 28.2 |
+| Spread of that current from u = 0.25 V to 1.25 V (%) | 6.2 | 5.7 | 7.6 |
+| Output at vx = 0.1 V (uA) | 349 | 312 | 355 |
+| Largest load of the block on vx (fF) | 42 | 24 | 50 |
+| Idle current with e low (uA, the 10 uA bias line included) | 20.8 | 20.6 | 21.1 |
+| Sleep current (nA) | 0.065 | 0.042 | 7.0 |
 
 ## Slope at the crossing
 
-int1_step prints the slope of u1 over 100 ps centred where vx first rises through vcmx, for the full-scale step to the top of the u1 range (longest transfer) and for the full-scale step to the bottom (shortest). `signoff sim signoff/pinsig.toml int1_step --corner CORNER --samples 0` on the schematic:
+int1_step prints the slope of u1 over 100 ps centred where vx first rises through vcmx, for the full-scale step to the top of the u1 range (longest transfer) and for the full-scale step to the bottom (shortest). `signoff run signoff/pinsig.toml` on the commit of this document, schematic:
 
-| Corner | Longest (mV/ns) | Shortest (mV/ns) | Ratio | Charge margin (ns) |
-|---|---|---|---|---|
-| tt | 152 | 165 | 1.09 | 4.93 |
-| slow | 64 | 86 | 1.33 | 2.78 |
-| fast | 250 | 235 | 0.94 | 5.75 |
+| Corner | Longest (mV/ns) | Shortest (mV/ns) | Ratio | Charge margin (ns) | u1 at the top and bottom (V) |
+|---|---|---|---|---|---|
+| tt | 132 | 167 | 1.26 | 5.34 | 1.34, 0.27 |
+| slow | 70 | 149 | 2.12 | 3.34 | 1.30, 0.27 |
+| fast | 258 | 215 | 0.83 | 6.06 | 1.44, 0.32 |
 
-The first cut gave 47 and 268 mV/ns at typical, a ratio of 5.7. At slow the shortest transfer of this bench ends at 0.39 V rather than 0.25 V, because one p1 of reset does not bring u1 back to vmid there (int_ctrl's reset switches are minimum size), so it is somewhat shorter than the bench intends.
+The first cut gave 47 and 268 mV/ns at typical, a ratio of 5.7. The source rework (commit ae0cbb2) gave ratios of 1.09 at tt, 1.33 at slow and 0.94 at fast, but at slow its shortest transfer ended at 0.39 V, because one p1 of reset did not bring u1 back to vmid. With the reset switches that settle within one p1 and the NMOS mirror still at minimum length (commit 619954c), slow gave 64 and 141 mV/ns, a ratio of 2.18.
 
-The slope at the crossing is still three to seven times what the static current gives (about 40 mV/ns at typical). The mirrors lag the falling input current over the approach, and the lag is larger at fast, where the approach is quicker. The lag is nearly the same for long and short transfers because every transfer starts from a settled pair and NMOS mirror.
+The slope at the crossing is still three to seven times what the static current gives (about 40 mV/ns at typical). The mirrors lag the falling input current over the approach, and the lag is larger at fast, where the approach is quicker.
 
 ## Integrator and modulator figures
 
-`signoff sim signoff/pinsig.toml BENCH --corner CORNER` on commit ae0cbb2, schematic. The modulator was run at all five inputs at slow, at -0.8 and 0.8 at fast and at 0.8 at typical; the other inputs were not run on this cut.
+`signoff run signoff/pinsig.toml` on the commit of this document, schematic:
 
 | Row | Bench, figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| charge_margin | int1_step, charge_margin_ns | at least 1.5 | 4.93 | 2.78 | 5.75 |
-| charge_margin_mismatch | int1_step, 10 fixed seeds | at least 1.5 | | 1.81 to 3.80 | |
-| linearity | int1_linearity, inl_pct | at most 0.1 | 1.46 | 4.22 | 1.71 |
-| offset | int1_linearity, offset_mv | reported | -5.0 | -12.4 | 9.5 |
-| function | modulator, dc_error | at most 0.05 | 0.033 (0.8 only) | 0.028 to 0.036 | 0.010 (-0.8), 0.011 (0.8) |
-| int2_memory | modulator, int2_step_error | at most 0.05 | 0.040 (0.8 only) | 0.032 to 0.048 | 0.054 (-0.8), 0.0502 (0.8) |
-| active_power | modulator, power_mw | at most 2 | 1.58 (0.8 only) | 1.11 to 1.21 | 1.70 (-0.8), 1.75 (0.8) |
-| wakeup | wakeup, step_error_pct | at most 1 | 1.66 | 1.62 | 2.34 |
+| charge_margin | int1_step, charge_margin_ns | at least 1.5 | 5.34 | 3.34 | 6.06 |
+| charge_margin_mismatch | int1_step, 10 fixed seeds | at least 1.5 | | 2.66 to 4.01 | |
+| linearity | int1_linearity, inl_pct | at most 0.1 | 0.54 | 0.73 | 0.67 |
+| offset | int1_linearity, offset_mv | reported | 0.1 | -11.3 | 9.4 |
+| function | modulator, dc_error, five inputs | at most 0.05 | 0.0013 to 0.0102 | 0.025 to 0.028 | 0.010 to 0.020 |
+| int2_memory | modulator, int2_step_error, five inputs | at most 0.05 | 0.0021 to 0.0036 | 0.0024 to 0.0044 | 0.0043 to 0.0053 |
+| active_power | modulator, power_mw, five inputs | at most 2 | 1.65 to 1.68 | | |
+| wakeup | wakeup, step_error_pct | at most 1 | 0.45 | 1.53 | 0.30 |
 
-The linearity and wakeup rows read held values of u1, and both follow the start level of a step rather than the slope of the crossing (note int1-linearity-open).
+The linearity and wakeup rows read held values of u1, and both show how the stop error spreads from step to step (note int1-linearity-open). The offset is what is left of Vx1's overshoot at the S edge less the 20 mV by which Cs1's charge lags Vx1 through the S switch (note sampler1-dac-lag).
