@@ -35,20 +35,20 @@ Every figure below is from the schematic with junction areas and estimated wire 
 
 | Row | Bench, figure | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_typ | modulator, dc_error (FS), five inputs | at most 0.05 | 0.017 to 0.033 | | | schematic | met |
-| function | modulator, dc_error (FS), five inputs | at most 0.05 | 0.017 to 0.033 | 0.003 to 0.004 at -0.8 to 0, no value at 0.4 and 0.8 | 0.047 to 0.085 | schematic | pending |
-| active_power | modulator, power_mw (mW), five inputs | at most 2 | 1.50 to 1.62 | | | schematic | met |
-| sleep_current | sleep, idd_ua (uA) | at most 2 | 0.018 | 0.0094 | 0.79 | schematic | met |
-| charge_margin | int1_step, charge_margin_ns (ns) | at least 1.5 | 2.88 | -0.58 | 5.03 | schematic | pending |
-| charge_margin_mismatch | int1_step, 10 fixed seeds (ns) | at least 1.5 | | -0.59 to 0.73 | | schematic | pending |
-| linearity | int1_linearity, inl_pct (%FS) | at most 0.1 | 0.93 | no value | 1.96 | schematic | pending |
-| offset | int1_linearity, offset_mv (mV) | reported | 11.2 | no value | 33.5 | schematic | stretch |
-| wakeup | wakeup, step_error_pct (%) | at most 1 | 1.62 | 1.07 | 1.96 | schematic | pending |
-| int2_memory (own row) | modulator, int2_step_error (FS), five inputs | at most 0.05 | 0.032 to 0.040 | 0.012 to 0.015 at -0.8 to 0, no value at 0.4 and 0.8 | 0.072 to 0.078 | schematic | pending |
+| function_typ | modulator, dc_error (FS), five inputs | at most 0.05 | 0.0013 to 0.0102 | | | schematic | met |
+| function | modulator, dc_error (FS), five inputs | at most 0.05 | 0.0013 to 0.0102 | 0.025 to 0.028 | 0.010 to 0.020 | schematic | met |
+| active_power | modulator, power_mw (mW), five inputs | at most 2 | 1.65 to 1.68 | | | schematic | met |
+| sleep_current | sleep, idd_ua (uA) | at most 2 | 0.017 | 0.0093 | 0.70 | schematic | met |
+| charge_margin | int1_step, charge_margin_ns (ns) | at least 1.5 | 5.34 | 3.34 | 6.06 | schematic | met on the schematic, layout pending |
+| charge_margin_mismatch | int1_step, 10 fixed seeds (ns) | at least 1.5 | | 2.66 to 4.01 | | schematic | met |
+| linearity | int1_linearity, inl_pct (%FS) | at most 0.1 | 0.54 | 0.73 | 0.67 | schematic | pending |
+| offset | int1_linearity, offset_mv (mV) | reported | 0.1 | -11.3 | 9.4 | schematic | stretch |
+| wakeup | wakeup, step_error_pct (%) | at most 1 | 0.45 | 1.53 | 0.30 | schematic | pending |
+| int2_memory (own row) | modulator, int2_step_error (FS), five inputs | at most 0.05 | 0.0021 to 0.0036 | 0.0024 to 0.0044 | 0.0043 to 0.0053 | schematic | met |
 | sndr, sndr_stretch, agreement | model | | | | | none | not built |
 | decimator rows | decimator bench and flow | | | | | none | not built |
 
-All figures are from `signoff run signoff/pinsig.toml` on this tree on 2026-12-23, run twice with the same figures: once in the working tree (32 minutes on 8 cores) and once by .ci/run in a clean clone (38 minutes), which ended SIGNOFF OPEN. That verdict is not a sign-off. The slow corner is ss, 1.71 V, -40 C and the fast corner ff, 1.89 V, 85 C. At slow, steps that end near the top of the u1 range do not reach the crossing before the phase ends, so the benches that need such steps give no value there.
+All figures are from `signoff run signoff/pinsig.toml -j 4` on this commit in the working tree (about 30 minutes on 4 cores), which ended SIGNOFF OPEN. That verdict is not a sign-off, and the run was not repeated by .ci/run in a clean clone. The slow corner is ss, 1.71 V, -40 C and the fast corner ff, 1.89 V, 85 C.
 
 The benches are the decks in bench/ (int1_step, int1_linearity, modulator, wakeup, sleep). Each feeds clocks, input and references through 50 ohm with 100 ps edges, uses the bias block and loads each block with its next stage. Python in meas/ reads the raw files where a deck's meas lines can't do the job.
 
@@ -64,7 +64,7 @@ The table gives each bench's CPU time at typical with one ngspice thread. Both c
 | wakeup | 321 | 423 | KLU, reltol=1e-4 | tighter tolerance for a converged step error |
 | sleep | 55 | 35 | KLU | KLU |
 
-The modulator runs five inputs at three corners, so it still takes about half of a whole run. Scaled by the number of runs of each bench at the three corners (including the ten mismatch samples of int1_step and the planted fault), these figures give about 19,500 CPU-seconds for the first cut and 9,500 now. The accuracy of each bench is shown in the note bench-accuracy and the cost of the modulator bench in the note modulator-cpu-time.
+The wakeup bench has since gained a 212 ns calibration run after its 1.05 us run (note wakeup-node-ratio), which the table does not include. The modulator runs five inputs at three corners, so it still takes about half of a whole run. Scaled by the number of runs of each bench at the three corners (including the ten mismatch samples of int1_step and the planted fault), these figures give about 19,500 CPU-seconds for the first cut and 9,500 now. The accuracy of each bench is shown in the note bench-accuracy and the cost of the modulator bench in the note modulator-cpu-time.
 
 ## Tools
 
