@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep one line for each finding on the pinsig plan: the ten findings of the first review, the three cases of the second review, and the failures found while the first transistor cut was simulated. A case marked pending has its row or key in signoff/pending, which CI prints after every run. The benches named here are the decks in bench/, judged by ``signoff run signoff/pinsig.toml`` at tt, slow and fast unless a row names fewer corners.
+We keep one line for each finding on the pinsig plan: the ten findings of the first review, the three cases of the second review, the failures found while the first transistor cut was simulated, the six findings read from that cut's records, and the review of the reworked charge source and control. A case marked pending has its row or key in signoff/pending, which CI prints after every run. The benches named here are the decks in bench/, judged by ``signoff run signoff/pinsig.toml`` at tt, slow and fast unless a row names fewer corners.
 
 First review
 ------------
@@ -188,3 +188,101 @@ Found in simulation
      - moderate
      - The wakeup deck calibrates Vx1's charge line in a second short run, as int1_linearity does. Note wakeup-node-ratio.
      - wakeup; the calibration test in tests/test_measurements.py
+
+Review of the first transistor cut
+----------------------------------
+
+Six findings were read from the int1_linearity record of the first cut at tt and from its netlists. Figures on the right are from ``signoff run signoff/pinsig.toml`` on the schematic with estimated wire loads (commit b6b0f19) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 24 16
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 25
+     - The charge source did not reach its crossing current before the crossing
+     - The slope of u1 at the crossing fell from 268 mV/ns for a transfer ending at u1 = 0.23 V to 47 mV/ns for one ending at 1.29 V (5.7 to 1), and the stop error followed it.
+     - serious
+     - Tail started with the preset, a 1:32 pair, a 5 uA standing current in the NMOS mirror, self-cascoded output mirror, no kick capacitor (doc/isrc.md). The ratio is now 1.26 at tt, 2.12 at slow and 0.83 at fast. The bias-line kick of finding 33 still moves the slope with the length of the transfer.
+     - int1_step prints slope_long_mv_ns, slope_short_mv_ns and slope_ratio at every corner; linearity, pending
+   * - 26
+     - Vx1 travelled past vcmx before S opened
+     - 40 to 60 mV of travel 0.63 to 0.92 ns after the crossing at tt, and a 20 mV kick from the S switches.
+     - serious
+     - The first detector trips about 10 mV early (note zcd-early-trip). The second integrator's u1 switch now opens after the first integrator's S (commit 365ab0a), which cut the travel at the rest reading from 23 to 69 mV to 22 to 35 mV. Cs1 still leaves about 20 mV short of Vx1 through the S switch.
+     - offset and linearity (int1_linearity); linearity pending
+   * - 27
+     - The linearity figure was not resolved to its limit
+     - Reading held = u1 - (Vx - vcmx) at the S edge, where it still moves, and leaving out Vx1's own capacitance gave 0.78 to 1.8 %FS from one record.
+     - serious
+     - Held states are read at rest with a calibrated charge line of Vx1, from a second short run with a 20 fF kick on u1 (note meas-held-rest).
+     - test_node_capacitance_off_by_two_is_caught and the calibration tests in tests/test_measurements.py; int1_linearity prints node_ratio
+   * - 28
+     - No simulator options were set
+     - At reltol = 1e-3 u1 carries about 1 mV of error against a 0.4 mV limit, and inl_pct moved by 0.063 %FS between 1e-3 and 1e-4.
+     - serious
+     - Each deck sets its own options. Tightening reltol to 1e-5 and halving the step moved inl_pct by 0.014 %FS (note bench-accuracy).
+     - note bench-accuracy; every bench deck's .options line
+   * - 29
+     - The charge margin was negative at slow
+     - The preset took 1.6 ns and the approach was the pair's exponential tail, so the margin was -0.58 ns and all ten samples failed.
+     - serious
+     - The rework of finding 25, reset switches that settle within one p1, and an NMOS mirror at L = 0.3 (finding 22). Schematic: 3.34 ns at slow, 2.66 to 4.01 ns over the ten samples.
+     - charge_margin and charge_margin_mismatch (int1_step); charge_margin on the extracted integrator1 in signoff/integrator1.toml
+   * - 30
+     - CI used too much CPU time
+     - 39.5 minutes and 277 CPU-minutes for a clean clone, with the modulator bench at 785 s per input.
+     - serious
+     - The modulator bench runs 80 cycles with KLU (3.1 times cheaper, no figure moved by more than 0.0006 FS), and the control logic lost a flop and two gates in each int_ctrl (notes modulator-cpu-time and ctrl-logic-cut).
+     - the README's CPU table, from the last clean-clone run of .ci/run
+
+Review of the changed charge source and control
+-----------------------------------------------
+
+The changes of the rework (the preset-started tail, the 1:32 pair, the standing current, the self-cascodes, the early-tripping detector, the delayed u1 switch of the second sampler, the one-flop overload flag and the wider reset switches) were reviewed on paper against the specification, with small ngspice runs of the kit's models. The written description of the overload flag and of the second sampler's switch that went to that review was wrong in two places, which findings 31 and 32 show. The built circuit is given in the fix column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 24 16
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 31
+     - The second sampler's u1 switch lost its preset term
+     - With the switch driven from z alone, a clipped-low transfer (z never rises) would leave Cs2 at vmid, and a loop model with a -1.2 FS burst of 50 cycles stayed stuck.
+     - serious as written
+     - No change. The switch has two halves in parallel, one on the preset (sp) and one on the detector (sz), and only the detector half goes through the two inverters, so a clipped-low u1 still reaches Cs2 during the preset. In a clipped-high transfer sz stays high until zen falls 1.2 ns after p2, which the overload reset clears.
+     - the overload run (make overload), +1.2 and -1.2 FS for 20 cycles each at slow and fast: one reset per burst and the estimate back within 0.05 FS 3 cycles after the input returns (doc/overload.md)
+   * - 32
+     - The one-flop overload flag missed a detector that never resets
+     - A flop that samples z at the end of the phase stores 0 when vx1 stays above the trip through the preset, so a negative burst never raises the flag.
+     - serious as written
+     - No change. The flop is clocked by the fall of z with D = ph and is cleared by the preset. A transfer that never resets has no falling z and one that never crosses sees z fall after ph, so both leave the flag set (note ctrl-logic-cut).
+     - the overload run at slow and fast, -1.2 FS burst; tests/test_overload.py
+   * - 33
+     - Switching the tail at MPt kicks the tail-bias line
+     - Measured in int1_step at tt: ib falls from 0.680 to 0.619 V when the tail starts with the preset and recovers to 0.640 V by the crossing of the longest transfer, so the tail current at the crossing depends on the time since the preset and the slope on the length of the transfer.
+     - serious
+     - Tail steering (MPt always on, its current dumped into a replica of M4b between transfers) held ib within 0.5 mV and cut the slope ratio from 1.27 to 1.14 at tt and from 2.18 to 1.51 at slow, but the charge margin at slow fell from 2.84 to 1.34 ns, and with MPt at 200/1 to 2.05 ns, and the continuous tail costs about 0.3 mW of the 2 mW row. Not taken in this cut (note isrc-tail-kick).
+     - int1_step slope_ratio; linearity and wakeup, pending
+   * - 34
+     - The stop-travel budget still assumed 35 mV/ns
+     - The reworked source crosses at 70 to 258 mV/ns over the corners, so the 0.5 ns of the stop path is 35 to 130 mV of travel.
+     - moderate
+     - The offset is measured, not budgeted: -11.3 mV at slow, 0.1 mV at tt and 9.4 mV at fast (int1_linearity, commit b6b0f19), and the function rows hold at every corner with 0.028 FS at worst.
+     - offset (int1_linearity, reported); function and function_typ
+   * - 35
+     - MPt is short of headroom at slow
+     - At ss, 1.71 V and -40 C the common source sits near 1.39 V at the crossing and MPt delivers about 66 uA rather than 100 uA.
+     - minor
+     - The measured margin holds: 3.34 ns at slow on the schematic. Halving M4 and M4b in the steered variant of finding 33 gave no margin (1.36 against 1.34 ns at slow).
+     - charge_margin (int1_step) at slow, schematic and extracted

@@ -1,4 +1,4 @@
-# int1_linearity: the row stays open after three attempts
+# int1_linearity: the row stays open after six attempts
 
 The first cut gave 0.93 %FS at tt and 1.96 %FS at fast. Three reworks of the charge source were run through the int1_linearity deck and meas/linearity.py as they stand:
 
@@ -8,7 +8,8 @@ The first cut gave 0.93 %FS at tt and 1.96 %FS at fast. Three reworks of the cha
 | 2 | as 1 with gain-2 mirrors at L = 0.15, each side self-cascoded | 0.81 (tt) | 9.4 | scratch deck with the candidate netlists, tt |
 | 3 | as 2 with a 5 uA standing current and the early-tripping detector (commit ae0cbb2) | 1.46 (tt), 4.22 (slow), 1.71 (fast) | -5.0, -12.4, 9.5 | `signoff sim signoff/pinsig.toml int1_linearity --corner CORNER` |
 | 4 | as 3 with sampler2's u1 switch opened after S and reset switches that settle in one p1 (commit 365ab0a) | 0.69 (tt), 1.56 (slow) | -13.6 (tt) | `signoff run signoff/pinsig.toml` on commit 619954c |
-| 5 | as 4 with the wider DAC switches of sampler1 and the NMOS mirror at L = 0.3 | 0.54 (tt), 0.73 (slow), 0.67 (fast) | 0.1, -11.3, 9.4 | `signoff run signoff/pinsig.toml` on the commit that adds this line |
+| 5 | as 4 with the wider DAC switches of sampler1 and the NMOS mirror at L = 0.3 | 0.54 (tt), 0.73 (slow), 0.67 (fast) | 0.1, -11.3, 9.4 | `signoff run signoff/pinsig.toml` on commit b6b0f19 |
+| 6 | as 4 with the tail steered rather than switched (isrc-tail-kick) | not run: the charge margin at slow fell to 1.34 ns | | int1_step at tt and slow, `bench/run_corner.py`, scratch copy of commit 619954c |
 
 A rework with a current-steering stop failed outright (isrc-steering-kill).
 
