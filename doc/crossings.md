@@ -18,15 +18,15 @@ Each block's shortest bench:
 
 ## Results
 
-Run by the loop of `make crossings` on commit 97bcd75 (the circuit of ae0cbb2), on the schematic with junction areas and estimated wire loads:
+Run by the loop of `make crossings` on commit 94d1051 (the circuit of b6b0f19, with the wider sampler1 DAC switches, the NMOS mirror at L = 0.3 and 375 fF on u2), on the schematic with junction areas and estimated wire loads. The modulator runs its 80 cycles from reset at an input of 0.
 
-| Crossing | int1_step charge_margin_ns | slope of u1 at the crossing, longest / shortest (mV/ns) | sleep idd_ua |
-|---|---|---|---|
-| slow | 2.78 | 64 / 86 | 0.0094 |
-| ss_cold_low_rc | 3.55 | 87 / 127 | 0.0094 |
-| ff_hot_low_supply | 5.04 | 204 / 210 | 0.64 |
-| ff_hot_low_supply_high_rc | 4.44 | 178 / 157 | 0.64 |
+| Crossing | int1_step charge_margin_ns | slope of u1 at the crossing, longest / shortest (mV/ns) | sleep idd_ua | modulator dc_error (FS) | modulator int2_step_error (FS) |
+|---|---|---|---|---|---|
+| slow | 3.34 | 70 / 149 | 0.0093 | 0.027 | 0.0031 |
+| ss_cold_low_rc | 4.05 | 98 / 211 | 0.0093 | 0.010 | 0.0043 |
+| ff_hot_low_supply | 5.48 | 180 / 199 | 0.64 | 0.022 | 0.0029 |
+| ff_hot_low_supply_high_rc | 4.91 | 126 / 145 | 0.64 | 0.046 | 0.0025 |
 
-Every block meets its rows at these crossings in int1_step and sleep. The slow line repeats the configuration's slow corner and agrees with `signoff sim` there.
+Every block meets its rows at these crossings: charge_margin (at least 1.5 ns), sleep_current (at most 2 uA), function (at most 0.05) and int2_memory (at most 0.05). The slow line repeats the configuration's slow corner and agrees with `signoff run` there (3.34 ns, 0.027 FS). The tightest case is the modulator at ff, 1.71 V, 85 C with the passives high, 0.004 FS inside the function row. The loop's offset grows with the capacitors high and the transistors fast, where the crossing slope is steep and the travel of Vx1 after the crossing is largest, so the margin there follows the offset row rather than the charge margin.
 
-The modulator at an input of 0 was not run at the crossings in this cut, because a 200-cycle modulator run takes about 20 CPU minutes at these corners. The make target includes it, and its results are to be added here.
+These figures are from the schematic. The crossings were not rerun on the extracted integrator1.
