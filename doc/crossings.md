@@ -27,6 +27,6 @@ Run by the loop of `make crossings` on commit 94d1051 (the circuit of b6b0f19, w
 | ff_hot_low_supply | 5.48 | 180 / 199 | 0.64 | 0.022 | 0.0029 |
 | ff_hot_low_supply_high_rc | 4.91 | 126 / 145 | 0.64 | 0.046 | 0.0025 |
 
-Every block meets its rows at these crossings: charge_margin (at least 1.5 ns), sleep_current (at most 2 uA), function (at most 0.05) and int2_memory (at most 0.05). The slow line repeats the configuration's slow corner and agrees with `signoff run` there (3.34 ns, 0.027 FS). The tightest case is the modulator at ff, 1.71 V, 85 C with the passives high, 0.004 FS inside the function row. The loop's offset grows with the capacitors high and the transistors fast, where the crossing slope is steep and the travel of Vx1 after the crossing is largest, so the margin there follows the offset row rather than the charge margin.
+Every block meets its rows at these crossings: charge_margin (at least 1.5 ns), sleep_current (at most 2 uA), function (at most 0.05) and int2_memory (at most 0.05). The slow line repeats the configuration's slow corner and agrees with `signoff run` there (3.34 ns, 0.027 FS). The tightest case is the modulator at ff, 1.71 V, 85 C with the passives high, 0.004 FS inside the function row. Its record was not analysed further, so the cause of the larger error there is not known.
 
 These figures are from the schematic. The crossings were not rerun on the extracted integrator1.
