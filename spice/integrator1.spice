@@ -10,12 +10,4 @@ xcontrol p2 sz rst u1 vx vcmx vmid sp spb e zen ovf vdd vss int_ctrl
 * Cf1 = 500 fF as two of the 250 fF units of Cs1, top plates on Vx1
 xcf1a vx u1 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 xcf1b vx u1 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
-
-* ESTIMATED WIRE LOADS
-cw_vx vx vss 12f
-cw_u1 u1 vss 15f
-cw_sz sz vss 10f
-cw_szb szb vss 8f
-cw_sp sp vss 6f
-cw_e e vss 4f
 .ends

@@ -10,13 +10,6 @@ C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=top}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=bot}
 T {Cs1 = 250 fF, half of Cf1, so a1 = 1/2.
 Top plate (capm) on the virtual-ground side.} 20 40 0 0 0.15 0.15 {}
-C {capa.sym} 0 160 0 0 {name=Cw1 value=3f}
-C {lab_pin.sym} 0 130 0 0 {name=l3 lab=top}
-C {lab_pin.sym} 0 190 0 0 {name=l4 lab=vss}
-C {capa.sym} 80 160 0 0 {name=Cw2 value=4f}
-C {lab_pin.sym} 80 130 0 0 {name=l5 lab=bot}
-C {lab_pin.sym} 80 190 0 0 {name=l6 lab=vss}
-T {estimated wire loads} 20 200 0 0 0.15 0.15 {}
 
 T {INPUT SWITCH} 180 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MNin W=2 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
