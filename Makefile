@@ -8,7 +8,7 @@ CONFIG := signoff/pinsig.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists stimulus typ corners crossings overload test clean
+.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds test clean
 
 all: netlists
 
@@ -63,8 +63,23 @@ overload: netlists
 	    echo "== overload $$corner"; $(RUN_CORNER) bench/overload.sp $$corner --out build/overload/$$corner --post meas/overload.py || status=1; \
 	done; exit $$status
 
+# LAYOUT
+# Magic draws integrator1 in batch; the GDS is remade every time, since it takes seconds.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout-gds:
+	@mkdir -p build/layout
+	@rm -f build/layout/integrator1.gds
+	$(MAGIC) layout/integrator1.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/integrator1.gds
+
+layout: layout-gds netlists
+	$(SIGNOFF) run signoff/integrator1.toml
+	$(SIGNOFF) sim $(CONFIG) int1_step --corner tt
+	$(SIGNOFF) sim $(CONFIG) int1_linearity --corner tt
+
 # TESTS AND SIGN-OFF
-test: netlists
+test: netlists layout-gds
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    $(SIGNOFF) run $$config || status=1; \

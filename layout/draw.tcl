@@ -69,8 +69,10 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+# With flat set the metal3 pad carries its extra overlap only along a horizontal wire.
+proc via3 {x y {flat 0}} {
+    set h [expr {$flat ? 0.16 : 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - $h}] [expr {$x + 0.2}] [expr {$y + $h}]
     rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
@@ -203,13 +205,14 @@ proc tap {kind x1 y1 x2 y2} {
 
 # CAPACITORS
 # One 11 um x 11 um MIM unit. The bottom plate is carried 0.76 um further on the lower side, where
-# its via2 row to metal2 sits clear of the top plate.
+# its via2 row to metal2 sits clear of the top plate. The top plate is contacted along a bar down
+# its middle: Magic counts metal4 over the bottom plate as wiring even where the top plate lies between.
 proc mim {name x y} {
     rect m3 [expr {$x - 0.14}] [expr {$y - 0.9}] [expr {$x + 11.14}] [expr {$y + 11.14}]
     rect mimcap $x $y [expr {$x + 11}] [expr {$y + 11}]
-    rect m4 [expr {$x + 0.9}] [expr {$y + 0.9}] [expr {$x + 10.1}] [expr {$y + 10.1}]
-    rect mimcc [expr {$x + 1}] [expr {$y + 1}] [expr {$x + 10}] [expr {$y + 10}]
-    set ::pin($name.top) [list [expr {$x + 0.9}] [expr {$y + 0.9}] [expr {$x + 10.1}] [expr {$y + 10.1}]]
+    rect m4 [expr {$x + 4.8}] [expr {$y + 0.9}] [expr {$x + 6.2}] [expr {$y + 10.1}]
+    rect mimcc [expr {$x + 4.9}] [expr {$y + 1}] [expr {$x + 6.1}] [expr {$y + 10}]
+    set ::pin($name.top) [list [expr {$x + 4.8}] [expr {$y + 0.9}] [expr {$x + 6.2}] [expr {$y + 10.1}]]
     set ::pin($name.bottom) [list [expr {$x - 0.14}] [expr {$y - 0.9}] [expr {$x + 11.14}] [expr {$y - 0.14}]]
 }
 

@@ -172,14 +172,14 @@ wire m3 0.4 [lindex $drops(bot) 0] $collector [lindex $drops(bot) end] $collecto
 wire m3 0.4 [lindex $drops(u1) 0] $collector [lindex $drops(u1) end] $collector
 
 # Cf1 top plates come down the gaps beside Cs1 on metal4, Cs1's top plate down the gap on its left.
-wire m4 0.5 23.0 19.8 24.35 19.8 24.35 $collector
-wire m4 0.5 40.0 19.8 38.65 19.8 38.65 -2.0
-wire m4 0.5 26.15 19.8 27.5 19.8
-wire m4 0.5 26.15 19.8 26.15 -1.5
+wire m4 0.5 19.0 19.8 24.35 19.8 24.35 $collector
+wire m4 0.5 44.0 19.8 38.65 19.8 38.65 -2.0
+wire m4 0.5 26.15 19.8 31.5 19.8
+wire m4 0.5 26.15 19.8 26.15 -1.95
 via3 24.35 $collector
 
 # Cs1's top: the source of MNt and the drains of the S switches, which rise from their gaps
-set topline -1.5
+set topline -1.95
 lassign [sourcebar MNt] x y
 via1 $x $y
 wire m2 0.2 $x $y $x $topline
@@ -193,8 +193,8 @@ foreach unit {sp sz} {
     via2 $x $topline
     lappend topx $x
 }
-wire m3 0.4 [tcl::mathfunc::min {*}$topx] $topline 26.15 $topline
-via3 26.15 $topline
+wire m3 0.33 [tcl::mathfunc::min {*}$topx] $topline 26.15 $topline
+via3 26.15 $topline 1
 
 # Bottom plates: Cs1 straight down under its dummy, Cf1a and Cf1b down the outer gaps
 proc tab {column row x} {
@@ -206,13 +206,13 @@ set y [tab 2 1 31.5]
 wire m2 0.3 31.5 $y 31.5 $collector
 via2 31.5 $collector
 set y [tab 1 1 14.0]
-wire m2 0.3 14.0 $y 12.75 $y 12.75 -0.7
-via2 12.75 -0.7
+wire m2 0.3 14.0 $y 12.75 $y 12.75 -0.65
+via2 12.75 -0.65
 set y [tab 3 1 49.0]
 wire m2 0.3 49.0 $y 50.25 $y 50.25 $collector
-via2 50.25 -0.7
+via2 50.25 -0.65
 via2 50.25 $collector
-wire m3 0.4 12.75 -0.7 50.25 -0.7
+wire m3 0.33 12.75 -0.65 50.25 -0.65
 
 # Dummies to vss through one via2 at the corner unit
 set y [tab 0 0 2.0]
@@ -316,7 +316,7 @@ foreach {name pickup} {ZMNd1 left ZMNx1 right ZMNx2 left ZMNd2 right ZMNm1 left 
 }
 set x [expr {$x + 0.6}]
 set zcdp $x
-foreach {name pickup} {ZMPm1 right ZMPm2 right ZMPl1 right ZMPl2 right ZMPb right} {
+foreach {name pickup} {ZMPl1 right ZMPl2 right ZMPm1 right ZMPm2 right ZMPb right} {
     set x [expr {[hang $name $x $pickup] + 1.2}]
 }
 rect nwell [expr {$zcdp - 0.4}] -20.5 [expr {$x - 0.5}] -13.7
@@ -360,7 +360,7 @@ via1 64.8 -52.6
 wire m2 0.4 64.8 -52.6 64.8 [expr {$cellrow + 2.72}]
 via1 64.8 [expr {$cellrow + 2.72}]
 
-rect m1 [edge ZMPm1.s left] -14.55 [edge ZMPb.s right] -14.2
+rect m1 [edge ZMPl1.s left] -14.55 [edge ZMPb.s right] -14.2
 tap n 13.3 -13.85 24.9 -13.4
 rect m1 13.3 -14.2 24.9 -13.7
 rect nwell 12.9 -20.5 25.4 -13.2
@@ -408,17 +408,19 @@ wire m2 0.3 52.4 $y 52.4 -1.95
 rect m1 [edge MNpre.d right] [edge MNpre.d bottom] 52.6 [edge MNpre.d top]
 
 # DETECTOR NETS
-# vx: both Cf1 spines meet the trunk over the pairs; Cf1b's lands on M4's gate.
-set trunk -21.55
+# vx: the Cf1 spines are joined under the array. Cf1a's comes down to the detector's trunk, which
+# runs below the pair's gates, clear of outa and outb; Cf1b's lands on M4's gate.
+set trunk -23.0
+via3 24.35 -1.3 1
+via3 38.65 -1.3 1
+wire m3 0.33 24.35 -1.3 38.65 -1.3
 wire m4 0.5 24.35 $collector 24.35 $trunk
 via3 24.35 $trunk
 wire m4 0.5 38.65 -2.0 38.65 [lindex [centre IM4.a] 1]
 lassign [centre IM4.a] x y
 stack $x $y 4
 bus $trunk {*}[gate A1] {*}[gate A4]
-wire m3 0.33 [lindex [gate A1] 0] $trunk $x $trunk
-via2 $x $trunk
-wire m2 0.26 $x $y $x $trunk
+wire m3 0.33 [lindex [gate A4] 0] $trunk 24.35 $trunk
 
 # tail, tail source and enable
 rect m1 [edge A1.s left] -28.3 [edge A4.s right] [edge A1.s top]
@@ -456,8 +458,9 @@ via3 14.58 $vcmxline
 wire m4 0.5 14.58 $vcmxline 14.58 -33.14 [lindex [centre IM4.b] 0] -33.14
 lassign [centre IM4.b] x y
 stack $x $y 4
-bus -23.3 {*}[gate B2] {*}[gate B3] 14.58 -23.3
-via3 14.58 -23.3
+bus -24.0 {*}[gate B2] {*}[gate B3]
+wire m3 0.33 [lindex [gate B3] 0] -24.0 14.58 -24.0
+via3 14.58 -24.0
 
 # CHARGE SOURCE NETS
 # cs and the tail are short metal1 joins straight down the middle of the row.
