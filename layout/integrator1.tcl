@@ -433,10 +433,20 @@ wire m2 0.3 0.3 -14.0 0.3 $y $x $y
 via1 $x $y
 
 # outa, outb, mir, cmp, ib
-bus -20.9 {*}[centre A1.d] {*}[centre A4.d] {*}[centre ZMNd1.d] {*}[gate ZMNd1] {*}[centre ZMNx1.d] \
+# outa stays on metal1 and outb on metal2 between the loads and the pair, so neither needs a via2.
+proc line {layer y args} {
+    set xs {}
+    foreach {x from} $args {
+        if {$layer eq "m2"} {via1 $x $from}
+        wire $layer 0.2 $x $from $x $y
+        lappend xs $x
+    }
+    wire $layer 0.26 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+}
+line m1 -20.35 {*}[centre A1.d] {*}[centre A4.d] {*}[centre ZMNd1.d] {*}[gate ZMNd1] {*}[centre ZMNx1.d] \
     {*}[gate ZMNx2] {*}[gate ZMNm1] {*}[centre ZMPl1.d]
-bus -20.25 {*}[centre B2.d] {*}[centre ZMNd2.d] {*}[gate ZMNd2] {*}[centre ZMNx2.d] {*}[gate ZMNx1] \
-    {*}[gate ZMNm2] {*}[centre ZMPl2.d]
+line m2 -21.0 {*}[centre B2.d] {*}[centre B3.d] {*}[centre ZMNd2.d] {*}[gate ZMNd2] {*}[centre ZMNx2.d] \
+    {*}[gate ZMNx1] {*}[gate ZMNm2] {*}[centre ZMPl2.d]
 bus -15.95 {*}[centre ZMNm1.d] {*}[centre ZMPm1.d] {*}[gate ZMPm1] {*}[gate ZMPm2]
 bus -15.3 {*}[centre ZMNm2.d] {*}[centre ZMPm2.d] {*}[pins zx1 A]
 bus -16.6 {*}[gate ZMPl1] {*}[gate ZMPl2] {*}[gate ZMPb] {*}[centre ZMPb.d]
