@@ -132,14 +132,15 @@ foreach {unit nmos pmos} {rx MNrx MPrx sp MNsp MPsp sz MNsz MPsz t MNt MPt in MN
 
 # CONTROL GATES
 # One row of hd cells under the switches, each gate below the switch or gate it drives. Taps at most
-# 15 um apart hold the row's wells and the switches' wells, which join the row's n-well.
+# 15 um apart hold the row's wells and the switches' wells, which join the row's n-well. The reset
+# inverter sits by the u1 reset switch, whose PMOS half is the largest load on rstb.
 set cellrow -11.5
 set x 2.0
 foreach {name kind} {
-    tap1 tapvpwrvgnd_1 cx5 inv_1 cx4 inv_1 cx1 clkdlybuf4s50_1 cx2 clkdlybuf4s50_1 tap2 tapvpwrvgnd_1
+    tap1 tapvpwrvgnd_1 zx3 inv_1 cx4 inv_1 cx1 clkdlybuf4s50_1 cx2 clkdlybuf4s50_1 tap2 tapvpwrvgnd_1
     cx3 clkdlybuf4s50_1 cx6 nor3_2 tap3 tapvpwrvgnd_1 cx7 inv_2 zx2 inv_4 zx1 nand2_2 cx9 or2_1
     tap4 tapvpwrvgnd_1 sx1 inv_1 sx2 inv_1 sx3 inv_1 sx4 inv_1 sx5 nand2_1 tap5 tapvpwrvgnd_1
-    sx6 inv_2 sx7 nand2_1 sx8 inv_2 zx3 inv_1 tap6 tapvpwrvgnd_1 cx8 and4_2 cx10 dfrtn_1 tap7 tapvpwrvgnd_1
+    sx6 inv_2 sx7 nand2_1 sx8 inv_2 cx5 inv_1 tap6 tapvpwrvgnd_1 cx8 and4_2 cx10 dfrtn_1 tap7 tapvpwrvgnd_1
     cx11 nor2_1 ix1 nor2_2 tap8 tapvpwrvgnd_1
 } {
     set x [cell $name $kind $x $cellrow]
@@ -316,7 +317,7 @@ foreach {name pickup} {ZMNd1 left ZMNx1 right ZMNx2 left ZMNd2 right ZMNm1 left 
 }
 set x [expr {$x + 0.6}]
 set zcdp $x
-foreach {name pickup} {ZMPl1 right ZMPl2 right ZMPm1 right ZMPm2 right ZMPb right} {
+foreach {name pickup} {ZMPm1 right ZMPm2 right ZMPl1 right ZMPl2 right ZMPb right} {
     set x [expr {[hang $name $x $pickup] + 1.2}]
 }
 rect nwell [expr {$zcdp - 0.4}] -20.5 [expr {$x - 0.5}] -13.7
@@ -360,7 +361,7 @@ via1 64.8 -52.6
 wire m2 0.4 64.8 -52.6 64.8 [expr {$cellrow + 2.72}]
 via1 64.8 [expr {$cellrow + 2.72}]
 
-rect m1 [edge ZMPl1.s left] -14.55 [edge ZMPb.s right] -14.2
+rect m1 [edge ZMPm1.s left] -14.55 [edge ZMPb.s right] -14.2
 tap n 13.3 -13.85 24.9 -13.4
 rect m1 13.3 -14.2 24.9 -13.7
 rect nwell 12.9 -20.5 25.4 -13.2
@@ -447,13 +448,14 @@ line m1 -20.35 {*}[centre A1.d] {*}[centre A4.d] {*}[centre ZMNd1.d] {*}[gate ZM
     {*}[gate ZMNx2] {*}[gate ZMNm1] {*}[centre ZMPl1.d]
 line m2 -21.0 {*}[centre B2.d] {*}[centre B3.d] {*}[centre ZMNd2.d] {*}[gate ZMNd2] {*}[centre ZMNx2.d] \
     {*}[gate ZMNx1] {*}[gate ZMNm2] {*}[centre ZMPl2.d]
-bus -15.95 {*}[centre ZMNm1.d] {*}[centre ZMPm1.d] {*}[gate ZMPm1] {*}[gate ZMPm2]
+# ib runs between cmp and mir, so the two never couple across their opposite swings.
+bus -16.6 {*}[centre ZMNm1.d] {*}[centre ZMPm1.d] {*}[gate ZMPm1] {*}[gate ZMPm2]
 bus -15.3 {*}[centre ZMNm2.d] {*}[centre ZMPm2.d] {*}[pins zx1 A]
-bus -16.6 {*}[gate ZMPl1] {*}[gate ZMPl2] {*}[gate ZMPb] {*}[centre ZMPb.d]
-wire m3 0.33 -0.3 -16.6 [lindex [gate ZMPl1] 0] -16.6
-via2 -0.3 -16.6
+bus -15.95 {*}[gate ZMPl1] {*}[gate ZMPl2] {*}[gate ZMPb] {*}[centre ZMPb.d]
+wire m3 0.33 -0.3 -15.95 [lindex [gate ZMPl1] 0] -15.95
+via2 -0.3 -15.95
 lassign [gate ZMPt] x y
-wire m2 0.3 -0.3 -16.6 -0.3 $y $x $y
+wire m2 0.3 -0.3 -15.95 -0.3 $y $x $y
 via1 $x $y
 
 # vcmx: the top-plate and reset switches, MPi2 and M4b
@@ -549,8 +551,8 @@ reach cx11 Y
 set index 0
 foreach {name layer point} [list \
     vin m1 [gapdrain in] vrefp m1 [gapdrain rp] vrefn m1 [gapdrain rn] vcmx m3 [list 20.0 $vcmxline] \
-    vmid m1 [gapdrain ru] d m1 [cellpin sx4 A] p1 m3 {27.0 -7.5} p2 m3 {10.0 -12.05} rst m3 {8.0 -8.8} \
-    ib_zcd m3 {2.0 -16.6} ib_isrc m3 {30.0 -44.4} u1 m3 [list 60.0 $collector] sp m3 {30.0 -10.1} \
+    vmid m1 [gapdrain ru] d m1 [cellpin sx4 A] p1 m3 {27.0 -7.5} p2 m3 {10.0 -12.05} rst m3 {30.0 -8.8} \
+    ib_zcd m3 {2.0 -15.95} ib_isrc m3 {30.0 -44.4} u1 m3 [list 60.0 $collector] sp m3 {30.0 -10.1} \
     spb m3 {30.0 -11.4} sz m3 {30.0 -10.75} szb m3 {25.0 -6.85} ovf m1 [cellpin cx11 Y] \
     vdd m1 [list 62.0 [expr {$cellrow + 2.72}]] vss m1 [list 1.0 $cellrow]] {
     portlabel $name $layer {*}$point [incr index]
