@@ -108,7 +108,7 @@ foreach unit {0.0 1.0 2.0 3.0 4.0 0.1 4.1 0.2 1.2 2.2 3.2 4.2} {
 # net groups (vx, top, bot, u1) sit under the array in that order.
 set switchtop -2.5
 set x 13.0
-foreach {unit nmos pmos} {rx MNrx MPrx sp MNsp MPsp sz MNsz MPsz t MNt MPt in MNin MPin rp MNrp MPrp rn MNrn MPrn ru MNru MPru pre MNpre {}} {
+foreach {unit nmos pmos} {rx MNrx MPrx sz MNsz MPsz sp MNsp MPsp t MNt MPt in MNin MPin rp MNrp MPrp rn MNrn MPrn ru MNru MPru pre MNpre {}} {
     set x [expr {$x + 0.4}]
     place $nmos $x [expr {$switchtop - 0.55 - [fw $nmos]}] 1 left
     set xn $x
@@ -138,7 +138,7 @@ set cellrow -11.5
 set x 2.0
 foreach {name kind} {
     tap1 tapvpwrvgnd_1 zx3 inv_1 cx4 inv_1 cx1 clkdlybuf4s50_1 cx2 clkdlybuf4s50_1 tap2 tapvpwrvgnd_1
-    cx3 clkdlybuf4s50_1 cx6 nor3_2 tap3 tapvpwrvgnd_1 cx7 inv_2 zx2 inv_4 zx1 nand2_2 cx9 or2_1
+    zx1 nand2_2 zx2 inv_4 cx3 clkdlybuf4s50_1 cx6 nor3_2 tap3 tapvpwrvgnd_1 cx7 inv_2 cx9 or2_1
     tap4 tapvpwrvgnd_1 sx1 inv_1 sx2 inv_1 sx3 inv_1 sx4 inv_1 sx5 nand2_1 tap5 tapvpwrvgnd_1
     sx6 inv_2 sx7 nand2_1 sx8 inv_2 cx5 inv_1 tap6 tapvpwrvgnd_1 cx8 and4_2 cx10 dfrtn_1 tap7 tapvpwrvgnd_1
     cx11 nor2_1 ix1 nor2_2 tap8 tapvpwrvgnd_1
@@ -219,7 +219,8 @@ wire m3 0.33 12.75 -0.65 50.25 -0.65
 set y [tab 0 0 2.0]
 
 # GATE NETS
-array set pinat {zx1.Y {1.52 2.0} sx3.Y {1.0 1.9} sx8.Y {0.77 1.9} cx3.X {3.47 0.6}}
+array set pinat {zx1.Y {1.52 2.0} zx2.A {0.3 1.2} zx2.Y {1.57 2.0} cx6.C {2.46 1.455} cx6.Y {3.45 1.18}
+    sx3.Y {1.0 1.9} sx8.Y {0.77 1.9} cx3.X {3.47 0.6}}
 # Each gate net has a metal3 track across the cell row; nets that stay within a few microns share one.
 proc gate {device} {
     return [centre $device.g]
@@ -237,6 +238,7 @@ bus -7.5 {*}[gate MPin] {*}[pins sx3 Y]
 bus -6.85 {*}[gate MNrp] {*}[pins sx6 Y]
 bus -6.85 {*}[gate MNrn] {*}[pins sx8 Y]
 bus -7.5 {*}[gate MNt] {*}[pins sx1 A]
+bus -7.5 {*}[pins cx2 X cx3 A]
 bus -7.5 {*}[gate MPrp] {*}[pins sx5 Y sx6 A]
 bus -8.15 {*}[gate MNin] {*}[pins sx2 Y sx3 A]
 bus -8.15 {*}[pins cx9 X zx1 B]
@@ -262,12 +264,9 @@ proc link {args} {
 lassign [pins cx1 X] ax ay
 lassign [pins cx2 A] bx by
 link $ax $ay $ax $by $bx $by
-lassign [pins cx2 X] ax ay
-lassign [pins cx3 A] bx by
-link $ax $ay $ax $by $bx $by
 lassign [cellpin zx1 Y] ax ay
 lassign [pins zx2 A] bx by
-link $bx $by 24.5 $by 24.5 $ay $ax $ay
+wire m1 0.2 $ax $ay $bx $ay $bx $by
 lassign [pins cx10 Q] ax ay
 lassign [pins cx11 A] bx by
 link $ax $ay $ax -10.9 $bx -10.9 $bx $by
@@ -547,13 +546,21 @@ via1 $x $y
 
 # PORTS
 # In the order of the subcircuit, each on a metal shape of its net; vx and e are labelled for probes.
+# A track's label sits on the via2 of one of its drops.
+proc track {name y {pinname ""}} {
+    if {$pinname eq ""} {
+        return [list [lindex [gate $name] 0] $y]
+    }
+    return [list [lindex [cellpin $name $pinname] 0] $y]
+}
 reach cx11 Y
 set index 0
 foreach {name layer point} [list \
     vin m1 [gapdrain in] vrefp m1 [gapdrain rp] vrefn m1 [gapdrain rn] vcmx m3 [list 20.0 $vcmxline] \
-    vmid m1 [gapdrain ru] d m1 [cellpin sx4 A] p1 m3 {27.0 -7.5} p2 m3 {10.0 -12.05} rst m3 {30.0 -8.8} \
-    ib_zcd m3 {2.0 -15.95} ib_isrc m3 {30.0 -44.4} u1 m3 [list 60.0 $collector] sp m3 {30.0 -10.1} \
-    spb m3 {30.0 -11.4} sz m3 {30.0 -10.75} szb m3 {25.0 -6.85} ovf m1 [cellpin cx11 Y] \
+    vmid m1 [gapdrain ru] d m1 [cellpin sx4 A] p1 m3 [track MNt -7.5] p2 m3 [track cx1 -12.05 A] \
+    rst m3 [track MNrx -8.8] ib_zcd m3 {2.0 -15.95} ib_isrc m3 {30.0 -44.4} u1 m3 [list 60.0 $collector] \
+    sp m3 [track MNsp -10.1] spb m3 [track MPsp -11.4] sz m3 [track MNsz -10.75] szb m3 [track MPsz -6.85] \
+    ovf m1 [cellpin cx11 Y] \
     vdd m1 [list 62.0 [expr {$cellrow + 2.72}]] vss m1 [list 1.0 $cellrow]] {
     portlabel $name $layer {*}$point [incr index]
 }
