@@ -31,7 +31,7 @@ With d = sgn(u2), in units of the 0.4 V reference about vmid, the loop is u1 += 
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet, and the model is not built, so no figure is from an extracted netlist or the model. Rows that are not met stand in signoff/pending with their reasons, and CI prints that list after every run.
+The first integrator is drawn (doc/layout.md), and its rows are judged on its extracted netlist: the charge margin and the linearity figures at tt below say extracted. Every other figure is from the schematic with junction areas and estimated wire loads, and the model is not built, so no figure is from the model. Rows that are not met stand in signoff/pending with their reasons, and CI prints that list after every run.
 
 | Row | Bench, figure | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,16 +39,16 @@ Every figure below is from the schematic with junction areas and estimated wire 
 | function | modulator, dc_error (FS), five inputs | at most 0.05 | 0.017 to 0.033 | 0.003 to 0.004 at -0.8 to 0, no value at 0.4 and 0.8 | 0.047 to 0.085 | schematic | pending |
 | active_power | modulator, power_mw (mW), five inputs | at most 2 | 1.50 to 1.62 | | | schematic | met |
 | sleep_current | sleep, idd_ua (uA) | at most 2 | 0.018 | 0.0094 | 0.79 | schematic | met |
-| charge_margin | int1_step, charge_margin_ns (ns) | at least 1.5 | 2.88 | -0.58 | 5.03 | schematic | pending |
+| charge_margin | int1_step, charge_margin_ns (ns) | at least 1.5 | 4.15 | 1.10 | 5.22 | extracted integrator1 | pending |
 | charge_margin_mismatch | int1_step, 10 fixed seeds (ns) | at least 1.5 | | -0.59 to 0.73 | | schematic | pending |
-| linearity | int1_linearity, inl_pct (%FS) | at most 0.1 | 0.93 | no value | 1.96 | schematic | pending |
-| offset | int1_linearity, offset_mv (mV) | reported | 11.2 | no value | 33.5 | schematic | stretch |
+| linearity | int1_linearity, inl_pct (%FS) | at most 0.1 | 0.79 | no value | 1.96 | extracted at tt, schematic at fast | pending |
+| offset | int1_linearity, offset_mv (mV) | reported | 0.04 | no value | 33.5 | extracted at tt, schematic at fast | stretch |
 | wakeup | wakeup, step_error_pct (%) | at most 1 | 1.62 | 1.07 | 1.96 | schematic | pending |
 | int2_memory (own row) | modulator, int2_step_error (FS), five inputs | at most 0.05 | 0.032 to 0.040 | 0.012 to 0.015 at -0.8 to 0, no value at 0.4 and 0.8 | 0.072 to 0.078 | schematic | pending |
 | sndr, sndr_stretch, agreement | model | | | | | none | not built |
 | decimator rows | decimator bench and flow | | | | | none | not built |
 
-All figures are from `signoff run signoff/pinsig.toml` on this tree on 2026-12-23, run twice with the same figures: once in the working tree (32 minutes on 8 cores) and once by .ci/run in a clean clone (38 minutes), which ended SIGNOFF OPEN. That verdict is not a sign-off. The slow corner is ss, 1.71 V, -40 C and the fast corner ff, 1.89 V, 85 C. At slow, steps that end near the top of the u1 range do not reach the crossing before the phase ends, so the benches that need such steps give no value there.
+The extracted charge margins are from `signoff sim signoff/pinsig.toml int1_step --corner C` and the extracted linearity and offset from `signoff sim signoff/pinsig.toml int1_linearity --corner tt`, on the layout of commit 90c0d66 (b1bbca7 for the linearity). All other figures are from `signoff run signoff/pinsig.toml` on the tree before the layout, on 2026-12-23, run twice with the same figures: once in the working tree (32 minutes on 8 cores) and once by .ci/run in a clean clone (38 minutes), which ended SIGNOFF OPEN. That verdict is not a sign-off. The slow corner is ss, 1.71 V, -40 C and the fast corner ff, 1.89 V, 85 C. At slow, steps that end near the top of the u1 range do not reach the crossing before the phase ends, so the benches that need such steps give no value there.
 
 The benches are the decks in bench/ (int1_step, int1_linearity, modulator, wakeup, sleep). Each feeds clocks, input and references through 50 ohm with 100 ps edges, uses the bias block and loads each block with its next stage. Python in meas/ reads the raw files where a deck's meas lines can't do the job.
 
@@ -71,6 +71,7 @@ The modulator runs five inputs at three corners, so it still takes about half of
 The project needs:
 - `signoff`, the sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice and xschem, with the SKY130 PDK under PDK_ROOT.
+- Magic, netgen and KLayout (with its Python module) for the layout.
 - Python 3 with numpy and pytest (installed into build/venv by .ci/run).
 - GNU make.
 
@@ -80,8 +81,10 @@ The project needs:
 |---|---|
 | `make typ` | netlists the schematics and runs the whole modulator on transistors at typical, at the five DC inputs of the function row |
 | `make corners` | the same at the slow and fast corners, and the first-integrator step with fixed-seed mismatch at slow |
-| `make test` | pytest on the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | pytest on the measurement code, draws the GDS, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make stimulus` | rewrites the committed PWL stimulus of the first-integrator benches |
+| `make layout` | draws integrator1 (build/layout/integrator1.gds), runs `signoff run signoff/integrator1.toml`, then int1_step and int1_linearity at typical on the extracted integrator1 |
+| `make layout-gds` | only draws the GDS; `make test` does this before sign-off |
 
 .ci/run installs what it needs and runs `make test` from a clean clone.
 
@@ -89,4 +92,5 @@ The project needs:
 
 - doc/design_review.rst, the review table with the test or run that covers each finding
 - doc/isrc.md, the charge source
+- doc/layout.md, the layout of the first integrator
 - doc/notes/, one note for each design failure, with its cause and fix

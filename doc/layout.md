@@ -1,0 +1,96 @@
+# Layout of integrator1
+
+integrator1 is drawn by one Magic Tcl script, layout/integrator1.tcl, with its drawing procedures in layout/draw.tcl. `make layout-gds` runs it in batch and writes build/layout/integrator1.gds. The script draws every transistor from the size table at its top, places the kit's hd cells as instances, and wires each net by explicit shapes. No router or generator from outside the kit is used. The cell is 6,110 um2.
+
+![integrator1](layout_integrator1.png)
+
+## Floorplan
+
+From the top down the cell holds:
+- the capacitor array, five by three 250 fF MIM units (62 um x 40 um)
+- the transfer-side switches of sampler1 and the reset and preset switches of int_ctrl, each NMOS with its PMOS beside it, source bars towards the array
+- one row of hd cells, each under the switch or gate it drives, with a tap cell at least every 14 um
+- the detector loads and its second stage, MN1b, and the charge source's mirrors and kill switches
+- the detector pair beside the M4/M4b row
+- the tails of the detector and the source, over the bottom vdd rail
+
+vx is the top plate of both Cf1 units and reaches the rest of the cell by two metal4 spines down the gaps beside Cs1. The spines are joined under the array. Cf1b's spine lands straight on M4's gate, and Cf1a's collects the S switches and the vx reset switch on its way down to a short metal3 trunk under the detector pair. Cs1's top plate comes down a third spine to the S switches and the top-plate switch, and its bottom plate goes straight down under its dummy to the input and DAC switches. The sampler's switch drivers sit under their switches, so p1b, p1d, p1db, dp and dn need no more than a few microns. The detector's nand2 and inv4 sit over its second stage, which keeps cmp to 4 um, and above the S switch that sz drives.
+
+In the detector, outa stays on metal1 and outb on metal2 between the loads and the pair, and cmp and mir are kept apart by the ib line. In the charge source, cs and the tail are short metal1 joins down the middle of the row, ndb rises from M4b's drain bar to MN1b above it, and pg and nd run on metal3 over the mirror row.
+
+## Matching structures
+
+| Structure | Arrangement |
+|---|---|
+| Cs1, Cf1 | One array of 15 units of 11 um x 11 um. The middle row is Cf1a, Cs1, Cf1b (common centroid), and 12 dummies surround it with both plates on vss. Every unit has the same bottom-plate tab and top-plate contact bar. |
+| Detector pair | MPi1 (vx) and MPi2 (vcmx) as four islands A B B A, each two fingers round its own drain, in their own n-well on the tail. |
+| M4, M4b | One row of 66 fingers of 10 um on one source strip (cs). M4's two fingers share their drain in the middle of the row and M4b's 64 fingers lie 32 on either side. M4b's gate bar runs under the row, strapped in local interconnect. |
+
+## Sizes drawn
+
+Every W and L is that of the schematic. The finger counts differ where a row height had to be kept:
+
+| Device | Schematic nf | Drawn nf |
+|---|---|---|
+| sampler1 MPin, MPt | 1 | 2 |
+| sampler1 MPrp | 2 | 4 |
+| int_ctrl MNru | 1 | 2 |
+| int_ctrl MPru | 1 | 4 |
+| zcd MPs | 4 | 8 |
+| isrc M4 | 4 | 2 |
+| isrc M4b | 128 | 64 |
+
+M4 and M4b are drawn with 10 um fingers against 5 um in the schematic. The slow int1_step deck of the schematic with the drawn integrator's hd cells extracted gives 2.07 ns with either finger width, so the split is unchanged.
+
+## Figures
+
+The sign-off figures are from `signoff run signoff/integrator1.toml` on commit 90c0d66, where every kit cell in the bench is simulated from its own extracted layout. The models configuration extracts only integrator1 (`signoff sim signoff/pinsig.toml int1_step --corner C` on the same commit), and its schematic figures come from the same command with `--schematic`.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 6,109.5 um2 | signoff run, integrator1.area_um2 |
+| Wiring | 790.0 fF | signoff run, integrator1.wiring_fF |
+| DRC | no violation in the kit's KLayout deck or Magic's full rules | signoff run, drc |
+| LVS | 194 devices and 19 ports match | signoff run, lvs |
+| Dropped-via fault | caught by LVS | signoff run, faults |
+
+| Charge margin (ns) | tt | slow | fast |
+|---|---|---|---|
+| Extracted integrator1, every kit cell extracted (integrator1.toml) | 4.11 | 1.04 | 5.18 |
+| Extracted integrator1 (pinsig.toml) | 4.15 | 1.10 | 5.22 |
+| Schematic integrator1 without wire loads (pinsig.toml, --schematic) | 5.26 | 3.12 | 6.07 |
+| Schematic integrator1 with the estimated wire loads of commit 619954c | 4.82 | 3.12 | |
+
+The last row was run in ngspice on the decks that signoff wrote for the schematic run, with the estimated loads put back into the two subcircuits. At slow the row of the specification is missed, and it stands in signoff/pending.
+
+| int1_step at tt (pinsig.toml) | Extracted | Schematic |
+|---|---|---|
+| slope_long_mv_ns | 125.3 | 134.3 |
+| slope_short_mv_ns | 162.3 | 175.5 |
+| slope_ratio | 1.295 | 1.307 |
+
+int1_linearity at tt on the extracted integrator1 (`signoff sim signoff/pinsig.toml int1_linearity --corner tt` on commit b1bbca7, whose layout differs from 90c0d66 only in the cell row and the detector's second stage) gives inl_pct 0.79 %FS, offset_mv 0.04 mV and gain_error_pct -0.53 %. On the schematic, before the layout, the same bench gave 0.93 %FS and 11.2 mV. The detector trips about 10 mV early by design, and on the extracted netlist it trips later, which takes up that offset.
+
+## Where the margin goes
+
+The tables give the times of the longest transfer after p2 rises, in ns. The decks are those of the runs above, rerun in ngspice with more nodes saved. The kit floor is the schematic deck with the estimated loads in which the drawn integrator's hd cells are replaced by the netlists that signoff extracted from their kit layouts.
+
+| tt | Schematic | Kit floor | Extracted |
+|---|---|---|---|
+| phd rises | 1.37 | 1.76 | 1.88 |
+| e rises | 1.59 | 2.05 | 2.20 |
+| Vx1 crosses vcmx | 4.15 | 4.71 | 4.55 |
+| sz falls | 4.48 | 5.06 | 5.07 |
+| e falls | 4.68 | 5.33 | 5.34 |
+| Charge margin | 4.82 | 4.17 | 4.16 |
+
+| slow | Schematic | Kit floor | Extracted |
+|---|---|---|---|
+| phd rises | 1.87 | 2.47 | 2.65 |
+| e rises | 2.17 | 2.88 | 3.12 |
+| Vx1 crosses vcmx | 5.48 | 6.39 | 7.08 |
+| sz falls | 6.09 | 7.05 | 8.01 |
+| e falls | 6.38 | 7.42 | 8.40 |
+| Charge margin | 3.12 | 2.07 | 1.10 |
+
+At tt the kit layouts of the hd cells cost 0.65 ns, 0.4 ns of it in the three delay cells from p2 to phd, and the wiring costs almost nothing more. At slow the hd cells cost 1.05 ns and the wiring another 0.97 ns. Of the latter, 0.19 ns is p2 to phd, 0.45 ns is a slower charge, and the detector takes 0.27 ns longer from the crossing to sz. Removing the wiring capacitance of single groups of nets from the extracted netlist of commit 97668e6 in the slow deck moves the margin by 0.50 ns for the detector's nets (0.31 ns of it cmp and mir, 0.12 ns outa and outb), 0.21 ns for the control nets, 0.18 ns for u1 and nothing for the source's inner nets. Most of what is left on cmp and mir is the coupling between the strips of their own transistors.
