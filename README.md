@@ -31,7 +31,7 @@ With d = sgn(u2), in units of the 0.4 V reference about vmid, the loop is u1 += 
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet, and the model is not built, so no figure is from an extracted netlist or the model. Rows that are not met stand in signoff/pending with their reasons, and CI prints that list after every run.
+The first integrator is drawn (doc/layout.md), and its rows are judged on its extracted netlist: the charge margin and the linearity figures at tt below say extracted. Every other figure is from the schematic with junction areas and estimated wire loads, and the model is not built, so no figure is from the model. Rows that are not met stand in signoff/pending with their reasons, and CI prints that list after every run.
 
 | Row | Bench, figure | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -71,6 +71,7 @@ The wakeup bench has since gained a 212 ns calibration run after its 1.05 us run
 The project needs:
 - `signoff`, the sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - ngspice and xschem, with the SKY130 PDK under PDK_ROOT.
+- Magic, netgen and KLayout (with its Python module) for the layout.
 - Python 3 with numpy and pytest (installed into build/venv by .ci/run).
 - GNU make.
 
@@ -80,8 +81,10 @@ The project needs:
 |---|---|
 | `make typ` | netlists the schematics and runs the whole modulator on transistors at typical, at the five DC inputs of the function row |
 | `make corners` | the same at the slow and fast corners, and the first-integrator step with fixed-seed mismatch at slow |
-| `make test` | pytest on the measurement code, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make test` | pytest on the measurement code, draws the GDS, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make stimulus` | rewrites the committed PWL stimulus of the first-integrator benches |
+| `make layout` | draws integrator1 (build/layout/integrator1.gds), runs `signoff run signoff/integrator1.toml`, then int1_step and int1_linearity at typical on the extracted integrator1 |
+| `make layout-gds` | only draws the GDS; `make test` does this before sign-off |
 
 .ci/run installs what it needs and runs `make test` from a clean clone.
 
@@ -89,4 +92,5 @@ The project needs:
 
 - doc/design_review.rst, the review table with the test or run that covers each finding
 - doc/isrc.md, the charge source
+- doc/layout.md, the layout of the first integrator
 - doc/notes/, one note for each design failure, with its cause and fix
