@@ -11,10 +11,12 @@ C {lab_pin.sym} 40 0 0 0 {name=l2 lab=ph1}
 C {sky130_stdcells/clkdlybuf4s50_1.sym} 200 0 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 160 0 0 0 {name=l3 lab=ph1}
 C {lab_pin.sym} 240 0 0 0 {name=l4 lab=ph2}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 400 0 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/clkdlybuf4s25_1.sym} 400 0 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 360 0 0 0 {name=l5 lab=ph2}
 C {lab_pin.sym} 440 0 0 0 {name=l6 lab=phd}
-T {Three stages give the preset width: 1.1 ns tt, 1.6 ns ss -40 C, 0.9 ns ff.
+T {Three stages set the preset width. The last is the shorter s25: the kit's
+extracted delay cells run about 0.6 ns slower at ss -40 C than their schematics,
+and the output reaches ground within 0.6 ns of the preset there.
 dlygate4sd3_1 is not used: its hvt PMOS bin fails the model check at ss -40 C.} -40 30 0 0 0.15 0.15 {}
 
 T {PRESET AND CHARGE ENABLE} 580 -120 0 0 0.3 0.3 {}

@@ -6,7 +6,7 @@ S {}
 E {}
 
 T {BIAS AND TAIL} -60 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPb W=16 L=1 nf=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPb W=12 L=1 nf=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
@@ -25,7 +25,7 @@ C {sky130_stdcells/nor2_2.sym} 600 0 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=
 C {lab_pin.sym} 540 -20 0 0 {name=l13 lab=e}
 C {lab_pin.sym} 540 20 0 0 {name=l14 lab=p}
 C {lab_pin.sym} 660 0 0 0 {name=l15 lab=eb}
-T {I_t = 10 x ib = 100 uA, on from the start of the preset
+T {I_t = 13 x ib = 133 uA, on from the start of the preset
 (p) to the end of the charge (e). ib pulled to vdd
 in sleep turns both off.} -60 50 0 0 0.15 0.15 {}
 T {The tail runs through the preset, so the pair and the NMOS
