@@ -34,7 +34,7 @@ The input p is new in this cut. It is int_ctrl's preset output (the node sp insi
 
 | Device | Size (W/L in um) | Reason |
 |---|---|---|
-| MPb, MPt | pfet_01v8 16/1 (2 fingers), 160/1 (20 fingers) | I_t = 10 ib = 100 uA |
+| MPb, MPt | pfet_01v8 12/1 (2 fingers), 160/1 (20 fingers) | I_t = 13 ib = 133 uA |
 | MPs | pfet_01v8 24/0.25 (4 fingers) | tail switch, L = 0.25 for low leakage between transfers |
 | x1 | sky130_fd_sc_hd nor2_2 | eb = not (e or p) |
 | M4, M4b | pfet_01v8_lvt 20/0.35 (4 fingers), 640/0.35 (128 fingers) | split 1:32, M4 near weak inversion over the last 100 mV |
@@ -65,7 +65,7 @@ Mirror time constants at the crossing current (C/gm, by estimate):
 
 The standing current sets nd's time constant. Without it nd carried 1.4 uA at the crossing and settled in the order of a nanosecond.
 
-Headroom at 1.71 V and u = 1.29 V. The self-cascode leaves vdd - oc = 0.28 to 0.32 V for M5 at the crossing current and 0.10 to 0.14 V for M5c, which is just enough for M5c in weak inversion. The tail has 0.26 V (MPt at 100 uA, W/L = 160) at slow, measured at vx = vcmx.
+Headroom at 1.71 V and u = 1.29 V. The self-cascode leaves vdd - oc = 0.28 to 0.32 V for M5 at the crossing current and 0.10 to 0.14 V for M5c, which is just enough for M5c in weak inversion. The tail had 0.26 V (MPt at 100 uA, W/L = 160) at slow, measured at vx = vcmx, before MPb went to 12/1 for the drawn integrator's margin (note int1-layout-margin).
 
 Current at the detector's trip point. The detector flips about 10 mV below vcmx nominally, and its offset and the pair's move that point by several millivolts either way. Past vcmx the pair's share falls by half every 30 to 40 mV, so without the standing current a detector that trips late waits on a source that is dying away: with the same sizes and no MPf, 4 of the 10 fixed-seed samples at slow missed the margin (-0.56 to 2.50 ns, charge-end sigma 0.91 ns), and 2 still missed with 2.4 uA standing (1.34 to 3.60 ns). With 5 uA the output stays above 20 uA past the crossing, so a late trip costs its offset over a slope that no longer falls, and the worst sample keeps 1.81 ns (charge-end sigma 0.67 ns).
 
@@ -73,7 +73,7 @@ Charge budget at slow. The step starts 2.2 ns after p2 rises (clock buffers and 
 
 ## Static figures
 
-From bench/blocks/isrc_static.sp (`python3 bench/run_corner.py bench/blocks/isrc_static.sp CORNER --out build/blocks/isrc_static/CORNER`, commit of this document):
+From bench/blocks/isrc_static.sp (`python3 bench/run_corner.py bench/blocks/isrc_static.sp CORNER --out build/blocks/isrc_static/CORNER`, commit b6b0f19 with MPb at 16/1):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -86,7 +86,7 @@ From bench/blocks/isrc_static.sp (`python3 bench/run_corner.py bench/blocks/isrc
 
 ## Slope at the crossing
 
-int1_step prints the slope of u1 over 100 ps centred where vx first rises through vcmx, for the full-scale step to the top of the u1 range (longest transfer) and for the full-scale step to the bottom (shortest). `signoff run signoff/pinsig.toml` on the commit of this document, schematic:
+int1_step prints the slope of u1 over 100 ps centred where vx first rises through vcmx, for the full-scale step to the top of the u1 range (longest transfer) and for the full-scale step to the bottom (shortest). `signoff run signoff/pinsig.toml` on commit b6b0f19 (MPb at 16/1, three s50 delay cells in int_ctrl), schematic:
 
 | Corner | Longest (mV/ns) | Shortest (mV/ns) | Ratio | Charge margin (ns) | u1 at the top and bottom (V) |
 |---|---|---|---|---|---|
@@ -100,7 +100,7 @@ The slope at the crossing is still three to seven times what the static current 
 
 ## Integrator and modulator figures
 
-`signoff run signoff/pinsig.toml` on the commit of this document, schematic:
+`signoff run signoff/pinsig.toml` on commit b6b0f19 (MPb at 16/1, three s50 delay cells in int_ctrl), schematic:
 
 | Row | Bench, figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
