@@ -101,6 +101,10 @@ proc bus {y args} {
     foreach {x from} $args {
         via1 $x $from
         wire m2 0.2 $x $from $x $y
+        # A drop shorter than its two pads plus a spacing is filled at pad width, so that no notch remains.
+        if {abs($from - $y) < 0.5} {
+            rect m2 [expr {$x - 0.13}] $from [expr {$x + 0.13}] $y
+        }
         set near ""
         foreach other $xs {
             if {abs($other - $x) < 0.6} {set near $other}

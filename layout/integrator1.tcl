@@ -8,8 +8,8 @@ array set size {
     MNt    {nfetlvt 2 0.15 1}
     MPt    {pfetlvt 4 0.35 2}
     MNrp   {nfetlvt 1 0.15 1}
-    MPrp   {pfetlvt 10 0.35 4}
-    MNrn   {nfetlvt 4 0.15 2}
+    MPrp   {pfetlvt 40 0.35 16}
+    MNrn   {nfetlvt 12 0.15 4}
     MPrn   {pfetlvt 1 0.35 1}
     MNsp   {nfetlvt 1 0.15 1}
     MPsp   {pfetlvt 1 0.35 1}
@@ -41,8 +41,8 @@ array set size {
     IM4    {pfetlvt 20 0.35 2}
     IM4b   {pfetlvt 640 0.35 64}
     IMPf   {pfet 4 1 1}
-    IMN1   {nfet 2 0.15 1}
-    IMN2   {nfet 4 0.15 2}
+    IMN1   {nfet 4 0.3 1}
+    IMN2   {nfet 8 0.3 2}
     IMN1b  {nfet 64 0.15 32}
     IMP1   {pfet 8 0.15 2}
     IMP1c  {pfetlvt 4 0.5 1}
@@ -149,7 +149,7 @@ set rowend $x
 rect nwell 1.81 [expr {$cellrow + 1.305}] [expr {$rowend + 0.19}] [expr {$cellrow + 2.91}]
 rect m1 0 [expr {$cellrow - 0.24}] $rowend [expr {$cellrow + 0.24}]
 rect m1 0 [expr {$cellrow + 2.48}] $rowend [expr {$cellrow + 2.96}]
-tap p 12.8 -2.16 52.8 -1.75
+tap p 12.8 -2.16 [expr {[edge MNpre.box right] + 0.21}] -1.75
 
 # SWITCH NETS
 # vx, bot and u1 collect the source bars on metal3 just under the array; top runs on its own line above.
@@ -170,7 +170,7 @@ foreach {net parts} {vx {MNrx MNsp MNsz} bot {MNin MNrp MNrn} u1 {MNru MNpre}} {
 }
 wire m3 0.4 [lindex $drops(vx) 0] $collector 24.35 $collector
 wire m3 0.4 [lindex $drops(bot) 0] $collector [lindex $drops(bot) end] $collector
-wire m3 0.4 [lindex $drops(u1) 0] $collector [lindex $drops(u1) end] $collector
+wire m3 0.4 50.25 $collector [lindex $drops(u1) end] $collector
 
 # Cf1 top plates come down the gaps beside Cs1 on metal4, Cs1's top plate down the gap on its left.
 wire m4 0.5 19.0 19.8 24.35 19.8 24.35 $collector
@@ -220,7 +220,7 @@ set y [tab 0 0 2.0]
 
 # GATE NETS
 array set pinat {zx1.Y {1.52 2.0} zx2.A {0.3 1.2} zx2.Y {1.57 2.0} cx6.C {2.46 1.455} cx6.Y {3.45 1.18}
-    sx3.Y {1.0 1.9} sx8.Y {0.77 1.9} cx3.X {3.47 0.6}}
+    sx3.Y {1.0 1.9} sx8.Y {0.77 1.9} cx3.X {3.47 0.6} ix1.Y {2.03 1.175}}
 # Each gate net has a metal3 track across the cell row; nets that stay within a few microns share one.
 proc gate {device} {
     return [centre $device.g]
@@ -322,7 +322,7 @@ foreach {name pickup} {ZMPm1 right ZMPm2 right ZMPl1 right ZMPl2 right ZMPb righ
 rect nwell [expr {$zcdp - 0.4}] -20.5 [expr {$x - 0.5}] -13.7
 
 # SOURCE MIRRORS
-set x 26.6
+set x 26.15
 set x [expr {[hang IMN1b $x right] + 1.2}]
 set x [expr {[hang IMN1 $x right] + 1.0}]
 set x [expr {[hang IMN2 $x right] + 1.3}]
@@ -402,10 +402,11 @@ via1 0.9 -1.95
 via1 0.9 $cellrow
 rect m1 0.9 -2.1 12.9 -1.8
 lassign [centre MNpre.d] x y
-via1 52.4 $y
-via1 52.4 -1.95
-wire m2 0.3 52.4 $y 52.4 -1.95
-rect m1 [edge MNpre.d right] [edge MNpre.d bottom] 52.6 [edge MNpre.d top]
+set x [expr {[edge MNpre.box right] - 0.19}]
+via1 $x $y
+via1 $x -1.95
+wire m2 0.3 $x $y $x -1.95
+rect m1 [edge MNpre.d right] [edge MNpre.d bottom] [expr {$x + 0.2}] [edge MNpre.d top]
 
 # DETECTOR NETS
 # vx: the Cf1 spines are joined under the array. Cf1a's comes down to the detector's trunk, which
