@@ -101,7 +101,8 @@ proc bus {y args} {
     foreach {x from} $args {
         via1 $x $from
         wire m2 0.2 $x $from $x $y
-        # A drop shorter than its two pads plus a spacing is filled at pad width, so that no notch remains.
+        # Fill a short drop at pad width, because a 0.2 um wire between its two pads leaves a notch
+        # narrower than the metal2 spacing.
         if {abs($from - $y) < 0.5} {
             rect m2 [expr {$x - 0.13}] $from [expr {$x + 0.13}] $y
         }
