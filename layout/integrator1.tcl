@@ -244,7 +244,17 @@ bus -8.15 {*}[gate MNin] {*}[pins sx2 Y sx3 A]
 bus -8.15 {*}[pins cx9 X zx1 B]
 bus -8.15 {*}[gate MPrn] {*}[pins sx7 Y sx8 A]
 bus -8.8 {*}[gate MNrx] {*}[gate MNru] {*}[pins cx5 A cx6 C cx11 B]
-bus -9.45 {*}[gate MPrx] {*}[gate MPru] {*}[pins cx5 Y cx8 D]
+bus -9.45 {*}[gate MPrx] {*}[pins cx5 Y cx8 D]
+# rstb rises to the free -7.5 track east of MPrp's gate, to avoid running beside sp up to MPru.
+lassign [gate MPru] x y
+via1 $x $y
+wire m2 0.2 $x $y $x -7.5
+via2 $x -7.5
+wire m3 0.33 [lindex [cellpin cx8 D] 0] -9.45 49.0 -9.45
+via2 49.0 -9.45
+wire m2 0.2 49.0 -9.45 49.0 -7.5
+via2 49.0 -7.5
+wire m3 0.33 49.0 -7.5 $x -7.5
 bus -10.1 {*}[gate MNsp] {*}[gate MNpre] {*}[pins cx6 Y ix1 B]
 lassign [cellpin cx6 Y] ax ay
 lassign [pins cx7 A] bx by
