@@ -42,7 +42,7 @@ Every W and L is that of the schematic. The finger counts differ where a row hei
 
 M4 and M4b are drawn with 10 um fingers against 5 um in the schematic. The slow int1_step deck of the schematic with the drawn integrator's hd cells extracted gives 2.07 ns with either finger width, so the split is unchanged.
 
-The resized MPrp (W=40), MNrn (W=12), MN1 (4/0.3) and MN2 (8/0.3) are drawn on commit a0a4cf0, with MPrp in 16 fingers of 2.5 um, so the switch row keeps its height and the switches right of MPrp move up to 8.4 um towards the right edge, while MN1b moves 0.45 um left. `signoff run signoff/integrator1.toml` on that commit passes DRC and LVS and gives 6,109.5 um2, 811.6 fF of wiring and a charge margin of 4.42 ns at tt, 1.66 ns at slow and 5.37 ns at fast. Against the pex extraction of commit 0a32d33, vx, sz, szb, spb and the detector's nets keep their wiring within 0.05 fF, and sp gains 0.3 fF beside the longer rstb track.
+The resized MPrp (W=40), MNrn (W=12), MN1 (4/0.3) and MN2 (8/0.3) are drawn on commit 487d330, with MPrp in 16 fingers of 2.5 um, so the switch row keeps its height and the switches right of MPrp move up to 8.4 um towards the right edge, while MN1b moves 0.45 um left. `signoff run signoff/integrator1.toml` on that commit passes DRC and LVS and gives 6,109.5 um2, 811.3 fF of wiring and a charge margin of 4.42 ns at tt, 1.66 ns at slow and 5.37 ns at fast. Against the pex extraction of commit 0a32d33, no net of vx, the S switches or the detector gains wiring capacitance (sp loses 0.15 fF, the others move by less than 0.05 fF).
 
 ## Figures
 
