@@ -101,6 +101,11 @@ proc bus {y args} {
     foreach {x from} $args {
         via1 $x $from
         wire m2 0.2 $x $from $x $y
+        # Fill a short drop at pad width, because a 0.2 um wire between its two pads leaves a notch
+        # narrower than the metal2 spacing.
+        if {abs($from - $y) < 0.5} {
+            rect m2 [expr {$x - 0.13}] $from [expr {$x + 0.13}] $y
+        }
         set near ""
         foreach other $xs {
             if {abs($other - $x) < 0.6} {set near $other}
