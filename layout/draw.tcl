@@ -268,6 +268,7 @@ array set ::pinpoint {
     or2_1.A {1.14 1.0} or2_1.B {0.32 1.0} or2_1.X {1.91 2.15}
     dfrtn_1.CLK_N {0.265 1.3} dfrtn_1.D {1.645 0.77} dfrtn_1.RESET_B {7.19 1.0} dfrtn_1.Q {8.98 1.88}
     clkdlybuf4s50_1.A {0.31 1.18} clkdlybuf4s50_1.X {3.39 2.08}
+    clkdlybuf4s25_1.A {0.285 1.2} clkdlybuf4s25_1.X {3.39 2.08}
 }
 
 # An instance may move its contact along the pin shape, given in ::pinat(instance.pin).

@@ -35,7 +35,7 @@ array set size {
     ZMPm1  {pfet 4 0.15 1}
     ZMPm2  {pfet 4 0.15 1}
     ZMNm2  {nfet 2 0.15 1}
-    IMPb   {pfet 16 1 2}
+    IMPb   {pfet 12 1 2}
     IMPt   {pfet 160 1 20}
     IMPs   {pfet 24 0.25 4}
     IM4    {pfetlvt 20 0.35 2}
@@ -138,7 +138,7 @@ set cellrow -11.5
 set x 2.0
 foreach {name kind} {
     tap1 tapvpwrvgnd_1 zx3 inv_1 cx4 inv_1 cx1 clkdlybuf4s50_1 cx2 clkdlybuf4s50_1 tap2 tapvpwrvgnd_1
-    zx1 nand2_2 zx2 inv_4 cx3 clkdlybuf4s50_1 cx6 nor3_2 tap3 tapvpwrvgnd_1 cx7 inv_2 cx9 or2_1
+    zx1 nand2_2 zx2 inv_4 cx3 clkdlybuf4s25_1 cx6 nor3_2 tap3 tapvpwrvgnd_1 cx7 inv_2 cx9 or2_1
     tap4 tapvpwrvgnd_1 sx1 inv_1 sx2 inv_1 sx3 inv_1 sx4 inv_1 sx5 nand2_1 tap5 tapvpwrvgnd_1
     sx6 inv_2 sx7 nand2_1 sx8 inv_2 cx5 inv_1 tap6 tapvpwrvgnd_1 cx8 and4_2 cx10 dfrtn_1 tap7 tapvpwrvgnd_1
     cx11 nor2_1 ix1 nor2_2 tap8 tapvpwrvgnd_1
@@ -353,7 +353,7 @@ stand ZMPt 2.0 -36.0
 rect nwell 1.0 -54.3 13.5 -30.2
 stand IMPs [expr {38.65 - 1.2}] -35.0
 stand IMPt 26.0 -43.0
-stand IMPb 53.0 -43.0
+stand IMPb 53.0 -45.0
 
 # SUPPLIES
 # vdd: the row's rail, a bottom rail under the tails with the wells' taps, a lane on the right edge
