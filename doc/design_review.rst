@@ -286,3 +286,31 @@ The changes of the rework (the preset-started tail, the 1:32 pair, the standing 
      - minor
      - The measured margin holds: 3.34 ns at slow on the schematic. Halving M4 and M4b in the steered variant of finding 33 gave no margin (1.36 against 1.34 ns at slow).
      - charge_margin (int1_step) at slow, schematic and extracted
+
+Review of the shorter preset and the stronger tail
+--------------------------------------------------
+
+The last delay cell of int_ctrl became a clkdlybuf4s25_1 and the tail-bias diode of the charge source 12/1, to recover the charge margin of the drawn integrator at slow (note int1-layout-margin). The change was reviewed on paper against the specification, the hd Liberty tables and small ngspice runs of the tail. By Liberty the new cell is about 0.30 ns faster at slow, 0.22 ns at tt and 0.17 ns at ff, so the schematic preset at slow is about 1.1 ns, which still covers the 0.6 ns that the output needs to reach ground. MPt keeps 0.21 V of headroom at the crossing at slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 24 16
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 36
+     - The tail-bias line carries a memory of the previous transfer
+     - In a run of the tail alone at slow, the line dips 60 mV when the tail starts, and at the next preset it is still 2 mV off after a 2 ns on-time and 7 mV off after a 6 ns one, which moves the tail at the start of the charge by 4%.
+     - moderate
+     - The same kick as finding 33, larger in absolute terms with the 133 uA tail. Not fixed in this cut: the steered tail of note isrc-tail-kick removes it but needs a faster approach at slow first.
+     - linearity and wakeup, pending
+   * - 37
+     - A late latch decision can move the DAC after the charge starts
+     - At slow, with the 0.4 ns minimum clock gap, a StrongARM decision that takes more than about 0.9 ns after p1 falls (a small u2 - vmid) flips d after E rises. On a short transfer the 0.24 V step of vx1 carries it past the trip point, an error of about 0.2 FS in that step. Before the change the same case had about 0.4 ns more room.
+     - serious
+     - Not fixed in this cut. Gating E with the latch's done signal, or keeping the longer cell for E alone, are the candidates. The function rows pass at slow, but no bench forces a late decision, and the steps of those runs were not searched for one.
+     - none yet: the key late_decision in signoff/pending holds the missing bench (int1_step with d arriving 0.8 ns after p1 falls at a 0.4 ns gap)
