@@ -14,11 +14,11 @@ The measurement fails on a record that shows no release from the pin reset, that
 
 ## Results
 
-`make overload` on commit 1f04ccb (the circuit of ae0cbb2), schematic:
+The overload runs below are from `bench/run_corner.py bench/overload.sp CORNER --post meas/overload.py` (the loop of `make overload`) on commit 3eee800, schematic, with the shorter preset and the 133 uA tail:
 
 | Corner | resets_high | resets_low | recovery_cycles | estimate_after |
 |---|---|---|---|---|
-| slow (ss, 1.71 V, -40 C) | 1 | 1 | 3 | 0.466 |
-| fast (ff, 1.89 V, 85 C) | 1 | 1 | 3 | 0.501 |
+| slow (ss, 1.71 V, -40 C) | 1 | 2 | 1 | 0.463 |
+| fast (ff, 1.89 V, 85 C) | 1 | 2 | 1 | 0.517 |
 
-The two-flag rule fires once in each burst at both corners, and the first 50-transfer window that is within 0.05 FS of 0.5, with every later one, starts three cycles after the return. The estimate over the last 50 transfers carries the integrator offset of each corner (-0.03 FS at slow). The model side of the overload run is not built.
+The two-flag rule fires once in the positive burst and twice in the negative one at both corners, and the first 50-transfer window that is within 0.05 FS of 0.5, with every later one, starts one cycle after the return. The estimate over the last 50 transfers carries the integrator offset of each corner (-0.04 FS at slow, +0.02 FS at fast). On commit 1f04ccb (the circuit of ae0cbb2) the same run gave one reset in each burst, recovery after three cycles and 0.466 and 0.501. The model side of the overload run is not built.
