@@ -24,7 +24,7 @@ array set size {
     ZMPt   {pfet 80 1 8}
     ZMPs   {pfet 32 0.15 8}
     ZMPi1  {pfetlvt 16 0.35 4}
-    ZMPi2  {pfetlvt 18 0.35 4}
+    ZMPi2  {pfetlvt 20 0.35 4}
     ZMNd1  {nfet 4 0.3 1}
     ZMNd2  {nfet 4 0.3 1}
     ZMNx1  {nfet 3.4 0.3 1}
@@ -46,8 +46,8 @@ array set size {
     IMN1b  {nfet 64 0.15 32}
     IMP1   {pfet 8 0.15 2}
     IMP1c  {pfetlvt 4 0.5 1}
-    IM5    {pfet 16 0.15 4}
-    IM5c   {pfetlvt 8 0.5 2}
+    IM5    {pfet 12 0.15 4}
+    IM5c   {pfetlvt 6 0.5 2}
     IMPz   {pfet 8 0.15 2}
     IMPe   {pfet 4 0.15 1}
 }

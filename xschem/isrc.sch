@@ -90,17 +90,18 @@ C {lab_pin.sym} 2220 230 0 0 {name=l40 lab=pg}
 C {lab_pin.sym} 2180 200 0 0 {name=l41 lab=pg}
 C {lab_pin.sym} 2220 170 0 0 {name=l42 lab=p1x}
 C {lab_pin.sym} 2220 200 0 0 {name=l43 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M5 W=16 L=0.15 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M5 W=12 L=0.15 nf=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 0 {name=l44 lab=oc}
 C {lab_pin.sym} 2380 0 0 0 {name=l45 lab=pg}
 C {lab_pin.sym} 2420 -30 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 2420 0 0 0 {name=l47 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 200 0 0 {name=M5c W=8 L=0.5 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 200 0 0 {name=M5c W=6 L=0.5 nf=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 230 0 0 {name=l48 lab=out}
 C {lab_pin.sym} 2380 200 0 0 {name=l49 lab=pg}
 C {lab_pin.sym} 2420 170 0 0 {name=l50 lab=oc}
 C {lab_pin.sym} 2420 200 0 0 {name=l51 lab=vdd}
-T {Gain 2. Each side is a self-cascode: an lvt device with its
+T {Gain 1.5, which keeps the slope at the crossing and the
+offset down at the fast corner. Each side is a self-cascode: an lvt device with its
 gate on pg under a standard-Vt one, so the Vt difference
 holds M5 at about 0.3 V of Vsd whatever u1 does, and MP1
 sees the same. With M5 alone at L = 0.15 the output
