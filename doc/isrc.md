@@ -41,11 +41,11 @@ The input p is new in this cut. It is int_ctrl's preset output (the node sp insi
 | MPf | pfet_01v8 4/1 | standing current, about 5 uA |
 | MN1, MN2, MN1b | nfet_01v8 4/0.3, 8/0.3 (2 fingers), 64/0.15 (32 fingers) | NMOS gain 2, at L = 0.3 for matching (note isrc-mirror-mismatch) |
 | MP1, MP1c | pfet_01v8 8/0.15 (2 fingers), pfet_01v8_lvt 4/0.5 | mirror input, self-cascoded |
-| M5, M5c | pfet_01v8 16/0.15 (4 fingers), pfet_01v8_lvt 8/0.5 (2 fingers) | PMOS gain 2, self-cascoded output |
+| M5, M5c | pfet_01v8 12/0.15 (4 fingers), pfet_01v8_lvt 6/0.5 (2 fingers) | PMOS gain 1.5, self-cascoded output (note function-extracted-offset) |
 | MPz | pfet_01v8 8/0.15 (2 fingers) | kill switch on z |
 | MPe | pfet_01v8 4/0.15 | holds the output off until e rises |
 
-The first detector's MPi2 (vcmx side) is 18/0.35 against 16/0.35 for MPi1, so the detector flips about 10 mV before vx reaches vcmx. That takes up most of the overshoot of the stop delay (note zcd-early-trip).
+The first detector's MPi2 (vcmx side) is 20/0.35 against 16/0.35 for MPi1, so the detector flips before vx reaches vcmx. That takes up most of the overshoot of the stop delay, which the drawn integrator's detector wiring lengthens (notes zcd-early-trip and function-extracted-offset).
 
 ## Design of the approach
 
@@ -73,7 +73,7 @@ Charge budget at slow. The step starts 2.2 ns after p2 rises (clock buffers and 
 
 ## Static figures
 
-From bench/blocks/isrc_static.sp (`python3 bench/run_corner.py bench/blocks/isrc_static.sp CORNER --out build/blocks/isrc_static/CORNER`, commit b6b0f19 with MPb at 16/1):
+From bench/blocks/isrc_static.sp (`python3 bench/run_corner.py bench/blocks/isrc_static.sp CORNER --out build/blocks/isrc_static/CORNER`, commit b6b0f19, with MPb at 16/1 and M5 at 16/0.15):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -86,7 +86,7 @@ From bench/blocks/isrc_static.sp (`python3 bench/run_corner.py bench/blocks/isrc
 
 ## Slope at the crossing
 
-int1_step prints the slope of u1 over 100 ps centred where vx first rises through vcmx, for the full-scale step to the top of the u1 range (longest transfer) and for the full-scale step to the bottom (shortest). `signoff run signoff/pinsig.toml` on commit b6b0f19 (MPb at 16/1, three s50 delay cells in int_ctrl), schematic:
+int1_step prints the slope of u1 over 100 ps centred where vx first rises through vcmx, for the full-scale step to the top of the u1 range (longest transfer) and for the full-scale step to the bottom (shortest). `signoff run signoff/pinsig.toml` on commit b6b0f19 (MPb at 16/1, M5 at 16/0.15, MPi2 at 18/0.35, three s50 delay cells in int_ctrl), schematic:
 
 | Corner | Longest (mV/ns) | Shortest (mV/ns) | Ratio | Charge margin (ns) | u1 at the top and bottom (V) |
 |---|---|---|---|---|---|
@@ -100,7 +100,7 @@ The slope at the crossing is still three to seven times what the static current 
 
 ## Integrator and modulator figures
 
-`signoff run signoff/pinsig.toml` on commit b6b0f19 (MPb at 16/1, three s50 delay cells in int_ctrl), schematic:
+`signoff run signoff/pinsig.toml` on commit b6b0f19 (MPb at 16/1, M5 at 16/0.15, MPi2 at 18/0.35, three s50 delay cells in int_ctrl), schematic:
 
 | Row | Bench, figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
