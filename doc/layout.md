@@ -46,34 +46,28 @@ The resized MPrp (W=40), MNrn (W=12), MN1 (4/0.3) and MN2 (8/0.3) are drawn on c
 
 ## Figures
 
-The sign-off figures are from `signoff run signoff/integrator1.toml` on commit 90c0d66, where every kit cell in the bench is simulated from its own extracted layout. The models configuration extracts only integrator1 (`signoff sim signoff/pinsig.toml int1_step --corner C` on the same commit), and its schematic figures come from the same command with `--schematic`.
+The sign-off figures are from `signoff run signoff/integrator1.toml` on commit 20d7cdd (the circuit of fdda136), where every kit cell in the bench is simulated from its own extracted layout. That run ended SIGNOFF PASS.
 
-| Figure | Value | Run |
-|---|---|---|
-| Area | 6,109.5 um2 | signoff run, integrator1.area_um2 |
-| Wiring | 790.0 fF | signoff run, integrator1.wiring_fF |
-| DRC | no violation in the kit's KLayout deck or Magic's full rules | signoff run, drc |
-| LVS | 194 devices and 19 ports match | signoff run, lvs |
-| Dropped-via fault | caught by LVS | signoff run, faults |
+| Figure | Value |
+|---|---|
+| Area | 6,109.5 um2 |
+| Wiring | 810.5 fF |
+| DRC | no violation in the kit's KLayout deck or Magic's full rules |
+| LVS | match |
+| Dropped-via fault | caught by LVS |
 
-| Charge margin (ns) | tt | slow | fast |
+| int1_step on the extracted integrator1 | tt | slow | fast |
 |---|---|---|---|
-| Extracted integrator1, every kit cell extracted (integrator1.toml) | 4.11 | 1.04 | 5.18 |
-| Extracted integrator1 (pinsig.toml) | 4.15 | 1.10 | 5.22 |
-| Schematic integrator1 without wire loads (pinsig.toml, --schematic) | 5.26 | 3.12 | 6.07 |
-| Schematic integrator1 with the estimated wire loads of commit 619954c | 4.82 | 3.12 | |
+| charge_margin_ns (at least 1.5) | 4.54 | 2.09 | 5.36 |
+| slope_long_mv_ns | 122 | 64 | 197 |
+| slope_short_mv_ns | 153 | 107 | 205 |
+| slope_ratio | 1.26 | 1.68 | 1.04 |
 
-The last row was run in ngspice on the decks that signoff wrote for the schematic run, with the estimated loads put back into the two subcircuits. At slow the row of the specification is missed, and it stands in signoff/pending.
-
-| int1_step at tt (pinsig.toml) | Extracted | Schematic |
-|---|---|---|
-| slope_long_mv_ns | 125.3 | 134.3 |
-| slope_short_mv_ns | 162.3 | 175.5 |
-| slope_ratio | 1.295 | 1.307 |
-
-int1_linearity at tt on the extracted integrator1 (`signoff sim signoff/pinsig.toml int1_linearity --corner tt` on commit b1bbca7, whose layout differs from 90c0d66 only in the cell row and the detector's second stage) gives inl_pct 0.79 %FS, offset_mv 0.04 mV and gain_error_pct -0.53 %. On the schematic, before the layout, the same bench gave 0.93 %FS and 11.2 mV. The detector trips about 10 mV early by design, and on the extracted netlist it trips later, which takes up that offset.
+The circuit was changed twice after it was first drawn, and the layout followed each time: a shorter preset and a stronger tail for the slow margin (note int1-layout-margin), then a lower output mirror gain and an earlier detector trip for the offset that the drawn detector added (note function-extracted-offset). The modulator, linearity and wakeup figures on the extracted integrator1 are in the README.
 
 ## Where the margin goes
+
+The figures in this section are from the first drawn version (commit 90c0d66, with the sizes of that time), and they show why the circuit was changed. On that version `signoff run signoff/integrator1.toml` gave a charge margin of 4.11 ns at tt, 1.04 ns at slow and 5.18 ns at fast, against 4.82 and 3.12 ns for the schematic with its estimated wire loads.
 
 The tables give the times of the longest transfer after p2 rises, in ns. The decks are those of the runs above, rerun in ngspice with more nodes saved. The kit floor is the schematic deck with the estimated loads in which the drawn integrator's hd cells are replaced by the netlists that signoff extracted from their kit layouts.
 
