@@ -69,7 +69,7 @@ The circuit was changed twice after it was first drawn, and the layout followed 
 
 The figures in this section are from the first drawn version (commit 90c0d66, with the sizes of that time), and they show why the circuit was changed. On that version `signoff run signoff/integrator1.toml` gave a charge margin of 4.11 ns at tt, 1.04 ns at slow and 5.18 ns at fast, against 4.82 and 3.12 ns for the schematic with its estimated wire loads.
 
-The tables give the times of the longest transfer after p2 rises, in ns. The decks are those of the runs above, rerun in ngspice with more nodes saved. The kit floor is the schematic deck with the estimated loads in which the drawn integrator's hd cells are replaced by the netlists that signoff extracted from their kit layouts.
+The tables give the times of the longest transfer after p2 rises, in ns. The decks are those of that version's runs, rerun in ngspice with more nodes saved. The kit floor is the schematic deck with the estimated loads in which the drawn integrator's hd cells are replaced by the netlists that signoff extracted from their kit layouts.
 
 | tt | Schematic | Kit floor | Extracted |
 |---|---|---|---|
