@@ -1,4 +1,4 @@
-# int1_linearity: the row stays open after six attempts
+# int1_linearity: the row stays open after seven attempts
 
 The first cut gave 0.93 %FS at tt and 1.96 %FS at fast. Three reworks of the charge source were run through the int1_linearity deck and meas/linearity.py as they stand:
 
@@ -10,6 +10,7 @@ The first cut gave 0.93 %FS at tt and 1.96 %FS at fast. Three reworks of the cha
 | 4 | as 3 with sampler2's u1 switch opened after S and reset switches that settle in one p1 (commit 365ab0a) | 0.69 (tt), 1.56 (slow) | -13.6 (tt) | `signoff run signoff/pinsig.toml` on commit 619954c |
 | 5 | as 4 with the wider DAC switches of sampler1 and the NMOS mirror at L = 0.3 | 0.54 (tt), 0.73 (slow), 0.67 (fast) | 0.1, -11.3, 9.4 | `signoff run signoff/pinsig.toml` on commit b6b0f19 |
 | 6 | as 4 with the tail steered rather than switched (isrc-tail-kick) | not run: the charge margin at slow fell to 1.34 ns | | int1_step at tt and slow, `bench/run_corner.py`, scratch copy of commit 619954c |
+| 7 | as 5, drawn and extracted, with the shorter preset, the 133 uA tail, output mirror gain 1.5 and MPi2 20/0.35 (int1-layout-margin, function-extracted-offset) | 0.61 (tt), 1.04 (slow), 0.97 (fast) | -5.9, -10.7, -1.8 | `signoff sim signoff/pinsig.toml int1_linearity` on commit fdda136, extracted integrator1 |
 
 A rework with a current-steering stop failed outright (isrc-steering-kill).
 
