@@ -232,7 +232,7 @@ Six findings were read from the int1_linearity record of the first cut at tt and
      - The charge margin was negative at slow
      - The preset took 1.6 ns and the approach was the pair's exponential tail, so the margin was -0.58 ns and all ten samples failed.
      - serious
-     - The rework of finding 25, reset switches that settle within one p1, and an NMOS mirror at L = 0.3 (finding 22). Schematic: 3.34 ns at slow, 2.66 to 4.01 ns over the ten samples.
+     - The rework of finding 25, reset switches that settle within one p1, and an NMOS mirror at L = 0.3 (finding 22). Schematic: 3.34 ns at slow, 2.66 to 4.01 ns over the ten samples. On the drawn integrator, after the shorter preset and the changes of notes int1-layout-margin and function-extracted-offset: 2.16 ns at slow and 1.70 to 2.74 ns over the ten samples (clean-clone run of .ci/run on commit dbd319c).
      - charge_margin and charge_margin_mismatch (int1_step); charge_margin on the extracted integrator1 in signoff/integrator1.toml
    * - 30
      - CI used too much CPU time
@@ -278,7 +278,7 @@ The changes of the rework (the preset-started tail, the 1:32 pair, the standing 
      - The stop-travel budget still assumed 35 mV/ns
      - The reworked source crosses at 70 to 258 mV/ns over the corners, so the 0.5 ns of the stop path is 35 to 130 mV of travel.
      - moderate
-     - The offset is measured, not budgeted: -11.3 mV at slow, 0.1 mV at tt and 9.4 mV at fast (int1_linearity, commit b6b0f19), and the function rows hold at every corner with 0.028 FS at worst.
+     - The offset is measured, not budgeted. On the drawn integrator the travel grew, and the output mirror gain went to 1.5 and the detector's vcmx input to 20/0.35 (note function-extracted-offset). The offset is then -10.7 mV at slow, -5.9 mV at tt and -1.8 mV at fast, and the function rows hold at every corner with 0.024 FS at worst (clean-clone run of .ci/run on commit dbd319c).
      - offset (int1_linearity, reported); function and function_typ
    * - 35
      - MPt is short of headroom at slow

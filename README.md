@@ -31,40 +31,46 @@ With d = sgn(u2), in units of the 0.4 V reference about vmid, the loop is u1 += 
 
 ## Results
 
-The first integrator is drawn (doc/layout.md), and its rows are judged on its extracted netlist: the charge margin and the linearity figures at tt below say extracted. Every other figure is from the schematic with junction areas and estimated wire loads, and the model is not built, so no figure is from the model. Rows that are not met stand in signoff/pending with their reasons, and CI prints that list after every run.
+The first integrator is drawn (doc/layout.md), and signoff/pinsig.toml simulates its extracted netlist (capacitance only) in every bench, with the other blocks from their schematics with junction areas. The model is not built, so no figure is from the model. Rows that are not met stand in signoff/pending with their reasons, and CI prints that list after every run.
 
 | Row | Bench, figure | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_typ | modulator, dc_error (FS), five inputs | at most 0.05 | 0.0013 to 0.0102 | | | schematic | met |
-| function | modulator, dc_error (FS), five inputs | at most 0.05 | 0.0013 to 0.0102 | 0.025 to 0.028 | 0.010 to 0.020 | schematic | met |
-| active_power | modulator, power_mw (mW), five inputs | at most 2 | 1.65 to 1.68 | | | schematic | met |
-| sleep_current | sleep, idd_ua (uA) | at most 2 | 0.017 | 0.0093 | 0.70 | schematic | met |
-| charge_margin | int1_step, charge_margin_ns (ns) | at least 1.5 | 5.34 | 3.34 | 6.06 | schematic | met on the schematic, layout pending |
-| charge_margin_mismatch | int1_step, 10 fixed seeds (ns) | at least 1.5 | | 2.66 to 4.01 | | schematic | met |
-| linearity | int1_linearity, inl_pct (%FS) | at most 0.1 | 0.54 | 0.73 | 0.67 | schematic | pending |
-| offset | int1_linearity, offset_mv (mV) | reported | 0.1 | -11.3 | 9.4 | schematic | stretch |
-| wakeup | wakeup, step_error_pct (%) | at most 1 | 0.45 | 1.53 | 0.30 | schematic | pending |
-| int2_memory (own row) | modulator, int2_step_error (FS), five inputs | at most 0.05 | 0.0021 to 0.0036 | 0.0024 to 0.0044 | 0.0043 to 0.0053 | schematic | met |
+| function_typ | modulator, dc_error (FS), five inputs | at most 0.05 | 0.009 to 0.024 | | | extracted integrator1 | met |
+| function | modulator, dc_error (FS), five inputs | at most 0.05 | 0.009 to 0.024 | 0.016 to 0.024 | 0.002 to 0.017 | extracted integrator1 | met |
+| active_power | modulator, power_mw (mW), five inputs | at most 2 | 1.70 to 1.77 | | | extracted integrator1 | met |
+| sleep_current | sleep, idd_ua (uA) | at most 2 | 0.0178 | 0.00945 | 0.70 | extracted integrator1 | met |
+| charge_margin | int1_step, charge_margin_ns (ns) | at least 1.5 | 4.59 | 2.16 | 5.39 | extracted integrator1 | met |
+| charge_margin_mismatch | int1_step, 10 fixed seeds (ns) | at least 1.5 |  | 1.70 to 2.74 |  | extracted integrator1 | met |
+| linearity | int1_linearity, inl_pct (%FS) | at most 0.1 | 0.61 | 1.04 | 0.97 | extracted integrator1 | pending |
+| offset | int1_linearity, offset_mv (mV) | reported | -5.9 | -10.7 | -1.8 | extracted integrator1 | stretch |
+| wakeup | wakeup, step_error_pct (%) | at most 1 | 0.97 | 1.51 | 0.78 | extracted integrator1 | pending |
+| int2_memory (own row) | modulator, int2_step_error (FS), five inputs | at most 0.05 | 0.0029 to 0.0039 | 0.0017 to 0.0028 | 0.0037 to 0.0047 | extracted integrator1 | met |
+| charge_margin, integrator1 configuration | int1_step, charge_margin_ns (ns), every kit cell extracted too | at least 1.5 | 4.54 | 2.09 | 5.36 | extracted integrator1 | met |
 | sndr, sndr_stretch, agreement | model | | | | | none | not built |
 | decimator rows | decimator bench and flow | | | | | none | not built |
 
-All figures are from `signoff run signoff/pinsig.toml -j 4` on this commit in the working tree (about 30 minutes on 4 cores), which ended SIGNOFF OPEN. That verdict is not a sign-off, and the run was not repeated by .ci/run in a clean clone. The slow corner is ss, 1.71 V, -40 C and the fast corner ff, 1.89 V, 85 C.
+All figures are from the clean-clone run of .ci/run on commit dbd319c (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml), which ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The last row is the configuration of kind analog, in which the kit's hd cells inside integrator1 are also simulated from their extracted layouts, which is why it differs a little from the charge_margin row above it. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The crossings outside CI are in doc/crossings.md and the overload run in doc/overload.md.
 
 The benches are the decks in bench/ (int1_step, int1_linearity, modulator, wakeup, sleep). Each feeds clocks, input and references through 50 ohm with 100 ps edges, uses the bias block and loads each block with its next stage. Python in meas/ reads the raw files where a deck's meas lines can't do the job.
 
+## Stability and start-up
+
+No block has a feedback amplifier or a self-biased loop, so no stability or start-up bench applies. The bias block is a plain mirror of the bench's ibias with sleep switches. In the charge source the self-cascodes of the output mirror have their gates on the mirror's own gate node and need no bias line, and the standing current comes from the same ibias mirror. The detector's positive-feedback load makes it a comparator that is reset by its enable every cycle, not a loop that must settle to an operating point.
+
 ## CPU time
 
-The table gives each bench's CPU time at typical with one ngspice thread. Both columns were run side by side on the same shared machine, the first cut's decks and netlists against this tree (`signoff sim signoff/pinsig.toml BENCH --corner tt`), so they compare with each other rather than with an idle machine.
+Each bench's CPU time at typical, one ngspice thread, read from the run folders of the clean-clone run on commit dbd319c (from the start of the deck to the end of its log, with eight runs sharing the eight cores):
 
-| Bench | First cut (s) | Now (s) | Options now | What changed |
-|---|---|---|---|---|
-| int1_step | 48 | 69 | KLU, reltol=1e-4 | tighter tolerance for a converged margin |
-| int1_linearity | 577 | 782 | KLU, reltol=1e-4 | tighter tolerance, and the calibration run of Vx1 |
-| modulator, each input | 896 | 291 | KLU | 80 cycles instead of 200, KLU, one flop less in each int_ctrl |
-| wakeup | 321 | 423 | KLU, reltol=1e-4 | tighter tolerance for a converged step error |
-| sleep | 55 | 35 | KLU | KLU |
+| Bench | Runs at tt | CPU time at tt (s) | Options |
+|---|---|---|---|
+| int1_step | 1 | 89 | KLU, reltol=1e-4 |
+| int1_linearity | 1 | 602 | KLU, reltol=1e-4, with the calibration run of Vx1 |
+| modulator | 5 inputs | 253 to 294 each | KLU |
+| wakeup | 1 | 327 | KLU, reltol=1e-4, with the calibration run of Vx1 |
+| sleep | 1 | 25 | KLU |
+| int1_step, integrator1 configuration | 1 | 50 | KLU, reltol=1e-4 |
 
-The wakeup bench has since gained a 212 ns calibration run after its 1.05 us run (note wakeup-node-ratio), which the table does not include. The modulator runs five inputs at three corners, so it still takes about half of a whole run. Scaled by the number of runs of each bench at the three corners (including the ten mismatch samples of int1_step and the planted fault), these figures give about 19,500 CPU-seconds for the first cut and 9,500 now. The accuracy of each bench is shown in the note bench-accuracy and the cost of the modulator bench in the note modulator-cpu-time.
+The whole clean-clone run took 19 minutes 28 seconds on 8 cores and 7,980 CPU-seconds (133 CPU-minutes, from `/usr/bin/time` around .ci/run), of which the modulator bench's fifteen runs are about half. A machine with two cores would need a little over an hour. The first cut's clean-clone run took 39.5 minutes and 277 CPU-minutes with the schematic alone. The accuracy of each bench is shown in the note bench-accuracy and the cost of the modulator bench in the note modulator-cpu-time.
 
 ## Tools
 
@@ -93,4 +99,6 @@ The project needs:
 - doc/design_review.rst, the review table with the test or run that covers each finding
 - doc/isrc.md, the charge source
 - doc/layout.md, the layout of the first integrator
+- doc/crossings.md, the crossings of corners run outside CI
+- doc/overload.md, the overload run
 - doc/notes/, one note for each design failure, with its cause and fix
