@@ -208,7 +208,7 @@ Six findings were read from the int1_linearity record of the first cut at tt and
      - The charge source did not reach its crossing current before the crossing
      - The slope of u1 at the crossing fell from 268 mV/ns for a transfer ending at u1 = 0.23 V to 47 mV/ns for one ending at 1.29 V (5.7 to 1), and the stop error followed it.
      - serious
-     - Tail started with the preset, a 1:32 pair, a 5 uA standing current in the NMOS mirror, self-cascoded output mirror, no kick capacitor (doc/isrc.md). The ratio is now 1.26 at tt, 2.12 at slow and 0.83 at fast. The bias-line kick of finding 33 still moves the slope with the length of the transfer.
+     - Tail started with the preset, a 1:32 pair, a 5 uA standing current in the NMOS mirror, self-cascoded output mirror, no kick capacitor (doc/isrc.md). The ratio was 1.26 at tt, 2.12 at slow and 0.83 at fast on the schematic (commit b6b0f19), and is 1.27, 1.67 and 1.05 on the drawn integrator (clean-clone run on commit dbd319c). The bias-line kick of finding 33 still moves the slope with the length of the transfer.
      - int1_step prints slope_long_mv_ns, slope_short_mv_ns and slope_ratio at every corner; linearity, pending
    * - 26
      - Vx1 travelled past vcmx before S opened

@@ -94,6 +94,14 @@ int1_step prints the slope of u1 over 100 ps centred where vx first rises throug
 | slow | 70 | 149 | 2.12 | 3.34 | 1.30, 0.27 |
 | fast | 258 | 215 | 0.83 | 6.06 | 1.44, 0.32 |
 
+On the drawn and extracted integrator1, with MPb 12/1, the output mirror at gain 1.5 and the shorter preset (clean-clone run of .ci/run on commit dbd319c):
+
+| Corner | Longest (mV/ns) | Shortest (mV/ns) | Ratio | Charge margin (ns) | u1 at the top and bottom (V) |
+|---|---|---|---|---|---|
+| tt | 121 | 153 | 1.27 | 4.59 | 1.32, 0.27 |
+| slow | 63 | 106 | 1.67 | 2.16 | 1.31, 0.29 |
+| fast | 196 | 206 | 1.05 | 5.39 | 1.38, 0.30 |
+
 The first cut gave 47 and 268 mV/ns at typical, a ratio of 5.7. The source rework (commit ae0cbb2) gave ratios of 1.09 at tt, 1.33 at slow and 0.94 at fast, but at slow its shortest transfer ended at 0.39 V, because one p1 of reset did not bring u1 back to vmid. With the reset switches that settle within one p1 and the NMOS mirror still at minimum length (commit 619954c), slow gave 64 and 141 mV/ns, a ratio of 2.18.
 
 The slope at the crossing is still three to seven times what the static current gives (about 40 mV/ns at typical). The mirrors lag the falling input current over the approach, and the lag is larger at fast, where the approach is quicker.
