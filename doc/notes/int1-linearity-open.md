@@ -21,3 +21,15 @@ In attempt 3 at slow one p1 of reset did not bring u1 back to vmid between group
 Attempt 5 came from the fixes of the offset (sampler1-dac-lag) and of the slow charge margin under mismatch (isrc-mirror-mismatch), not from work on this row. At slow its u1 stays within 0.19 to 1.25 V. Cs1 still separates about 20 mV short of Vx1 through the S switch, and that drop follows the crossing slope of each step, as the overshoot does.
 
 The row stands in signoff/pending with 0.54 %FS at tt as its best figure on the committed design.
+
+The wakeup row shares the cause, and its figure moved with the same attempts:
+
+| Attempt | step_error_pct tt / slow / fast (%) | Run |
+|---|---|---|
+| first cut | 1.62 / 1.07 / 1.96 | `signoff run signoff/pinsig.toml` on commit 254aa65, schematic |
+| 3 | 1.66 / 1.62 / 2.34 | `signoff sim signoff/pinsig.toml wakeup` on commit ae0cbb2 (wakeup-held-read) |
+| 4 | slow 1.40 | `signoff run signoff/pinsig.toml` on commit 619954c |
+| 5 | 0.45 / 1.53 / 0.30, with the calibrated node ratio | `signoff run signoff/pinsig.toml` on commit b6b0f19 (wakeup-node-ratio) |
+| 7 | 0.97 / 1.51 / 0.78 | clean-clone run of .ci/run on commit dbd319c, extracted integrator1 |
+
+Its best figure at slow is 1.40 % with the fixed node ratio and 1.51 % with the calibrated one, against 1 %, and it stands in signoff/pending with the linearity row.
