@@ -55,32 +55,34 @@ proc edge {name side} {
 # Each via is centred on a point, with pads that meet the enclosure and area rules of both metals.
 # The metal2 pads are no wider than the via across a vertical wire and carry the extra overlap along it.
 # A via onto a metal1 pin of a cell is enclosed by the pin alone.
+proc pad {layer x y w {h ""}} {
+    if {$h eq ""} {set h $w}
+    rect $layer [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
+}
+
 proc via1 {x y} {
-    if {![info exists ::bare($x,$y)]} {
-        rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    }
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    if {![info exists ::bare($x,$y)]} {pad m1 $x $y 0.16}
+    pad m2 $x $y 0.13 0.16
+    pad via1 $x $y 0.13
 }
 
 proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    pad m2 $x $y 0.14 0.185
+    pad m3 $x $y 0.165
+    pad via2 $x $y 0.14
 }
 
 # With flat set the metal3 pad carries its extra overlap only along a horizontal wire.
 proc via3 {x y {flat 0}} {
-    set h [expr {$flat ? 0.16 : 0.2}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - $h}] [expr {$x + 0.2}] [expr {$y + $h}]
-    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    pad m3 $x $y 0.2 [expr {$flat ? 0.16 : 0.2}]
+    pad m4 $x $y 0.2
+    pad via3 $x $y 0.16
 }
 
 proc mcon {x y} {
-    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    pad li $x $y 0.085
+    pad m1 $x $y 0.16
+    pad mcon $x $y 0.085
 }
 
 # A stack from metal1 up to the given metal
@@ -89,7 +91,7 @@ proc stack {x y top} {
     if {$top >= 3} {via2 $x $y}
     if {$top >= 4} {
         via3 $x $y
-        rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        pad m3 $x $y 0.25
     }
 }
 
