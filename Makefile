@@ -8,7 +8,7 @@ CONFIG := signoff/pinsig.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds test clean
+.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds model test clean
 
 all: netlists
 
@@ -77,6 +77,16 @@ layout: layout-gds netlists
 	$(SIGNOFF) run signoff/integrator1.toml
 	$(SIGNOFF) sim $(CONFIG) int1_step --corner tt
 	$(SIGNOFF) sim $(CONFIG) int1_linearity --corner tt
+
+# MODEL
+# The model command bench fits the loop model's parameters at one corner from block simulations; the
+# sndr and agreement benches repeat the same fit inside their own runs.
+CORNER ?= tt
+
+model: netlists layout-gds
+	rm -rf build/model/$(CORNER)/run
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)/run
+	cp build/model/$(CORNER)/run/spec/model/$(CORNER)/params.svh build/model/$(CORNER)/params.svh
 
 # TESTS AND SIGN-OFF
 test: netlists layout-gds

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "meas"))
 import stimulus  # noqa: E402
 
 
-@pytest.mark.parametrize("name", ["int1_linearity.stim", "int1_step.stim"])
+@pytest.mark.parametrize("name", ["int1_linearity.stim", "int1_step.stim", "model_steps.stim"])
 def test_committed_stimulus_matches_generator(tmp_path, name):
     (tmp_path / "bench").mkdir()
     stimulus.main_into(tmp_path)
@@ -30,3 +30,19 @@ def test_each_input_at_both_levels():
     measured = {(x, d) for group in stimulus.linearity_groups() for x, d in group}
     inputs = {round(0.1 * step - 1.0, 1) for step in range(21)}
     assert {(x, d) for x in inputs for d in (1, -1)} <= measured
+
+
+def test_model_groups_spread_the_states():
+    groups = stimulus.model_groups()
+    reached = []
+    for group in groups[:-2]:
+        first, second = stimulus.loop_states([x for x, _ in group], [d for _, d in group])
+        assert abs(first).max() <= stimulus.MODEL_U1 and abs(second).max() <= stimulus.MODEL_U2
+        reached += list(first)
+    assert min(reached) < -1.0 and max(reached) > 1.0
+
+
+def test_model_overload_groups_leave_the_range():
+    table = stimulus.model_cycles(stimulus.model_groups())
+    assert sum(1 for _, _, held in table if held) == stimulus.START + 5
+    assert table[-9:-1] == [(1.0, -1, True)] + [(1.0, -1, False)] * 3 + [(-1.0, 1, True)] + [(-1.0, 1, False)] * 3
