@@ -83,10 +83,14 @@ layout: layout-gds netlists
 # sndr and agreement benches repeat the same fit inside their own runs.
 CORNER ?= tt
 
-model: netlists layout-gds
+# The GDS is made only when it is missing, so that runs at two corners at once can share it.
+model: netlists build/layout/integrator1.gds
 	rm -rf build/model/$(CORNER)/run
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)/run
 	cp build/model/$(CORNER)/run/spec/model/$(CORNER)/params.svh build/model/$(CORNER)/params.svh
+
+build/layout/integrator1.gds: layout/integrator1.tcl layout/draw.tcl
+	$(MAKE) layout-gds
 
 # TESTS AND SIGN-OFF
 test: netlists layout-gds

@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+import linearity
+import stimulus
 from modulator import record_transfers
 from rawfile import transient
 from transfers import SETTLE, VREF, crossings, sample, units, windows
@@ -186,6 +188,27 @@ def fit_second(u1, d, old, new, iterations=ITERATIONS):
             "CROSS2_C3": cross[2]}, float(np.sqrt(np.mean(residual ** 2)))
 
 
+def first_step(params, old, x, d):
+    """The model's INT1 transfer."""
+    target = old + params["A1"] * (x + params["SAMPLE1_C2"] * x ** 2 + params["SAMPLE1_C3"] * x ** 3 - d)
+    return target + params["OFF1"] + params["CROSS1_C1"] * target + params["CROSS1_C2"] * target ** 2 + params["CROSS1_C3"] * target ** 3
+
+
+def linearity_figures(params):
+    """inl_pct, offset_mv and gain_error_pct of the fitted INT1 on the int1_linearity bench's own groups, each
+    from reset, read by that bench's straight-line fit."""
+    x, d, step = [], [], []
+    for group in stimulus.linearity_groups():
+        state = 0.0
+        for level, bit in group:
+            after = first_step(params, state, level, bit)
+            x.append(level * VREF)
+            d.append(bit)
+            step.append((after - state) * VREF)
+            state = after
+    return linearity.figures(np.array(x), np.array(d), np.array(step))
+
+
 # NOISE
 
 def printed(text, names):
@@ -292,19 +315,24 @@ def write_params(params, path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def report(params, figures):
+    """The fitted values and the fit's own figures as "name = number" lines, each name with a fit_ prefix."""
+    lines = [f"fit_{name.lower()} = {params[name]:.6g}" for name in ideal_parameters()]
+    lines += [f"fit_{name} = {value:.4f}" for name, value in linearity_figures(params).items()]
+    lines += [f"fit_residual1 = {figures['residual1']:.6f}", f"fit_residual2 = {figures['residual2']:.6f}",
+              f"fit_u1_span = {figures['u1_max'] - figures['u1_min']:.4f}",
+              f"fit_u2_span = {figures['u2_max'] - figures['u2_min']:.4f}",
+              f"fit_detector1_uv = {figures['detector1_uv']:.2f}", f"fit_detector2_uv = {figures['detector2_uv']:.2f}",
+              f"fit_cpu_s = {figures['cpu_s']:.1f}",
+              "note: the detector noise is an estimate from .noise at the trip point, since ngspice has no periodic noise analysis"]
+    return lines
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     params, figures = characterise(folder)
     write_params(params, folder / "params.svh")
-    for name in ideal_parameters():
-        print(f"fit_{name.lower()} = {params[name]:.6g}")
-    print(f"fit_residual1 = {figures['residual1']:.6f}")
-    print(f"fit_residual2 = {figures['residual2']:.6f}")
-    print(f"fit_u1_span = {figures['u1_max'] - figures['u1_min']:.4f}")
-    print(f"fit_detector1_uv = {figures['detector1_uv']:.2f}")
-    print(f"fit_detector2_uv = {figures['detector2_uv']:.2f}")
-    print(f"fit_cpu_s = {figures['cpu_s']:.1f}")
-    print("note: the detector noise is an estimate from .noise at the trip point, since ngspice has no periodic noise analysis")
+    print("\n".join(report(params, figures)))
 
 
 if __name__ == "__main__":
