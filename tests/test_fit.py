@@ -132,3 +132,15 @@ def test_truncated_record_fails(tmp_path, monkeypatch):
         synthetic.write_raw(path, names, [time] * 4, points=2000)
     with pytest.raises(RawError):
         fake_run(tmp_path, monkeypatch, truncated)
+
+
+@pytest.mark.parametrize("script", ["echo 'Error: unknown subckt: x1'; exit 0", "echo 'run ends'; exit 1"])
+def test_simulator_error_fails(tmp_path, monkeypatch, script):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text(f"#!/bin/sh\n{script}\n")
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{Path('/usr/bin')}:{Path('/bin')}")
+    (tmp_path / "deck.sp").write_text("title\n.end\n")
+    with pytest.raises(fit.FitError):
+        fit.simulate(tmp_path / "deck.sp", tmp_path)

@@ -91,6 +91,7 @@ The project needs:
 | `make stimulus` | rewrites the committed PWL stimulus of the first-integrator benches |
 | `make layout` | draws integrator1 (build/layout/integrator1.gds), runs `signoff run signoff/integrator1.toml`, then int1_step and int1_linearity at typical on the extracted integrator1 |
 | `make layout-gds` | only draws the GDS; `make test` does this before sign-off |
+| `make model CORNER=tt` | fits the loop model's parameters from block simulations at one corner into build/model/CORNER/params.svh (doc/model.md) |
 
 .ci/run installs what it needs and runs `make test` from a clean clone.
 

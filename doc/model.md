@@ -1,0 +1,106 @@
+# Loop model
+
+The real-number model (model/pinsig_model.sv) advances the loop by one modulator cycle on each rising clock edge. Every level is in units of the 0.4 V reference about vmid, and each noise source n is a fresh unit Gaussian draw from the model's own seed.
+
+    d   = +1 if u2 + LATCH_OFFSET >= 0, else -1
+    t1  = u1 + A1 (x + SAMPLE1_C2 x^2 + SAMPLE1_C3 x^3 + NOISE_KTC1 n + NOISE_DETECTOR1 n - d)
+    u1' = clip(t1 + OFF1 + CROSS1_C1 t1 + CROSS1_C2 t1^2 + CROSS1_C3 t1^3, U1_LOW, U1_HIGH)
+    t2  = u2 + A2 (u1' + NOISE_KTC2 n + NOISE_DETECTOR2 n) - B2 d
+    u2' = clip(t2 + OFF2 + CROSS2_C1 t2 + CROSS2_C2 t2^2 + CROSS2_C3 t2^3, U2_LOW, U2_HIGH)
+
+The crossing error is a polynomial in the ideal new state t, kept apart from the input-sampling error, which is a polynomial in x. Both noise terms of each integrator are referred to its input times one, because Cs leaves Vx at the crossing. A clip in two cycles in a row holds both integrators at zero for the next cycle, as the two-flag overload reset does on transistors.
+
+## Characterisation
+
+The parameters of one corner come from two block decks that meas/fit.py writes and runs in the run folder, with the corner's models and netlists. `make model CORNER=tt` runs it through the `model` command bench of signoff/pinsig.toml and copies the result to build/model/tt/params.svh. The sndr and agreement benches call the same `characterise()` and `write_params()` in their own runs.
+
+- bench/model_steps.sp is the first-integrator bench core (extracted integrator1, ctrl, bias, and integrator2 as its load) with a 41-cycle stimulus from meas/stimulus.py. Two 12-cycle runs from reset take u1 from -1.24 to +1.12 and u2 from -1.0 to +0.5 at typical. Their inputs and bits come from a seeded search that keeps the ideal states in range and maximises the spread of the fit's terms. Two more groups from reset then drive four transfers up (x = 1, d = -1) and four down (x = -1, d = +1), which push both outputs out of range.
+- Held states are read exactly as the modulator bench reads them (meas/modulator.py), on a fixed charge line with Cp/Cf = 0.09. The agreement bench compares against those readings.
+- INT1 steps are fitted by least squares to the first two lines of the model. t1 depends on the fit, so the linear problem is solved again six times with t1 from the last solution. INT2 steps are fitted to the last two lines, each with the u1 that INT1 held before it and the bit present during its own transfer.
+- The clip levels are the output nodes themselves, 1.5 ns after the end of each transfer phase in the overload groups. A transfer that leaves the range never brings Vx back to vcmx, so the charge line does not apply there.
+- bench/zcd_noise.sp holds both detectors with the switches, charge source and control that they drive in a transfer. A coarse and a fine DC sweep place each at its trip point. The output noise from .noise, integrated from 1 kHz to 100 GHz, divided by the gain at 1 kHz, gives the input-referred noise over the detector's own bandwidth. ngspice has no periodic noise analysis, so this is an estimate.
+- NOISE_KTC1 = sqrt(2kT/Cs1)/0.4 V with Cs1 = 250 fF, and NOISE_KTC2 = sqrt(2kT/Cs2)/0.4 V with Cs2 = 125 fF, at the corner temperature and with nominal capacitors.
+
+The fit prints every parameter as fit_NAME and the int1_linearity figures of the fitted INT1 (fit_inl_pct, fit_offset_mv, fit_gain_error_pct), computed by that bench's own straight-line fit on its own input groups. fit_residual1 and fit_residual2 are the rms step residuals in units.
+
+## Fitted values
+
+From `make model CORNER=tt` and `make model CORNER=slow` on commit a14680f (extracted integrator1, schematic integrator2, ctrl and bias, default reltol):
+
+| Parameter | Ideal | tt | slow |
+|---|---|---|---|
+| A1 | 0.5 | 0.50289 | 0.50101 |
+| OFF1 | 0 | -0.00490 | -0.00941 |
+| CROSS1_C1 | 0 | -0.00400 | -0.00049 |
+| CROSS1_C2 | 0 | -0.00219 | -0.00113 |
+| CROSS1_C3 | 0 | 0.00073 | -0.00175 |
+| SAMPLE1_C2 | 0 | 0.00001 | -0.00516 |
+| SAMPLE1_C3 | 0 | -0.00752 | -0.00809 |
+| U1_LOW | -1.875 | -1.900 | -1.876 |
+| U1_HIGH | 1.25 | 2.254 | 2.259 |
+| A2 | 0.25 | 0.24762 | 0.23499 |
+| B2 | 0.125 | 0.12531 | 0.12292 |
+| OFF2 | 0 | -0.03017 | -0.04674 |
+| CROSS2_C1 | 0 | 0.00192 | -0.00301 |
+| CROSS2_C2 | 0 | -0.00419 | -0.03798 |
+| CROSS2_C3 | 0 | -0.00675 | -0.03078 |
+| U2_LOW | -1.875 | -1.674 | -1.377 |
+| U2_HIGH | 1.25 | 1.691 | 1.520 |
+| LATCH_OFFSET | 0 | 0 (not simulated) | 0 (not simulated) |
+| NOISE_KTC1 | 0 | 0.000455 | 0.000401 |
+| NOISE_DETECTOR1 | 0 | 0.000660 | 0.000420 |
+| NOISE_KTC2 | 0 | 0.000644 | 0.000567 |
+| NOISE_DETECTOR2 | 0 | 0.000653 | 0.000418 |
+
+| Figure | tt | slow |
+|---|---|---|
+| fit_residual1 (units rms) | 0.00158 | 0.00234 |
+| fit_residual2 (units rms) | 0.00184 | 0.00561 |
+| detector 1 input noise (uV rms, .noise estimate) | 264 | 168 |
+| detector trip point against vcmx (mV) | -37.7 | |
+| fit_inl_pct (%FS) | 0.70 | 0.57 |
+| fit_offset_mv | -4.68 | -8.71 |
+| fit_gain_error_pct | -0.42 | -0.58 |
+| CPU time of the characterisation (s) | 113 | 117 |
+
+U1_HIGH lies well above the 1.25 of the budget. A transfer that ends out of range stopped at 1.65 V in this run (the overload groups do not push it further, so this is a lower bound on where u1 clips).
+
+## Accuracy
+
+The int1_linearity bench on the same extracted integrator at typical gave an offset of -5.9 mV and an INL of 0.61 %FS in the last CI run. The fitted INT1 gives -4.7 mV and 0.70 %FS on the same groups. The 1.2 mV between them is 0.003 FS referred to the input, against the 0.02 FS of the agreement row. Part of it is the charge line, which int1_linearity calibrates (Cp/Cf1 = 0.0857 at typical) and the model fit takes as 0.09.
+
+We ran the steps deck once more at typical with reltol=1e-4 (CPU 209 s, not the CI setting):
+
+| Parameter | default reltol | reltol=1e-4 | Move |
+|---|---|---|---|
+| A1 | 0.50289 | 0.50296 | 0.00007 |
+| OFF1 | -0.00490 | -0.00416 | 0.00075 |
+| fit_offset_mv | -4.68 | -4.32 | 0.36 |
+| fit_residual1 | 0.00158 | 0.00114 | |
+
+The OFF1 move is 0.0015 FS referred to the input, under a tenth of the agreement row, and the A1 move changes an estimate at 0.8 FS by 0.0001 FS.
+
+The polynomial terms are less certain than the gains. On the typical record their standard errors are 0.0010 to 0.0017 units for the CROSS1 terms and 0.0012 to 0.0014 for A1 times each SAMPLE1 term, of the order of the terms themselves. The residual is not simulator noise, since it stays at 0.0011 units with reltol=1e-4. We take it to be the part of the stop error that follows the length of the transfer (note int1-linearity-open), which neither polynomial describes. More loop cycles would narrow the terms, at 2.5 s of CPU each.
+
+## Model runs
+
+model/tb_model.sv with these parameters, 200 cycles from reset at DC and 2^16 cycles of a -6 dBFS sine at bin 131, SNDR over 500 kHz with a Hann window:
+
+| Input | tt | slow | ideal |
+|---|---|---|---|
+| x = -0.8, estimate error | -0.0046 | -0.0178 | 0 |
+| x = 0, estimate error | -0.0112 | -0.0196 | 0 |
+| x = +0.8, estimate error | -0.0190 | -0.0295 | 0 |
+| -6 dBFS sine, SNDR (dB) | 61.3 | 54.9 | 64.5 |
+| -6 dBFS sine, largest abs(u1) | 1.20 | 1.30 | 1.11 |
+
+No run overloads. At slow the SAMPLE1 terms alone cost 7.5 dB (note model-sndr-slow).
+
+## Not simulated
+
+- The latch is not in the steps deck, so LATCH_OFFSET stays at zero.
+- The detector noise is a .noise estimate about a DC operating point. The noise of the switches other than kT/C, of the charge source and of the references is not in the model.
+- Mismatch is not sampled. Every parameter is from one nominal run of each corner.
+- The bench drives d 1 ns after p1 rises, while the latch sets it when p1 falls. A late decision is covered by the late-decision bench on transistors.
+- The clip levels are where the outputs stop. On transistors the excess charge of a clipped transfer stays on Vx until the overload reset, and the model drops it at once.
+- Only integrator1 is extracted. integrator2 and the detector noise deck's loads are schematic, and the loads of the first detector use the sampler1 schematic.
