@@ -25,56 +25,58 @@ The fit prints every parameter as fit_NAME and the int1_linearity figures of the
 
 ## Fitted values
 
-From `make model CORNER=tt` and `make model CORNER=slow` on commit a14680f (extracted integrator1, schematic integrator2, ctrl and bias, default reltol):
+From `make model CORNER=tt`, `CORNER=slow` and `CORNER=fast` on commit a14680f (extracted integrator1, schematic integrator2, ctrl and bias, default reltol):
 
-| Parameter | Ideal | tt | slow |
+| Parameter | Ideal | tt | slow | fast |
+|---|---|---|---|---|
+| A1 | 0.5 | 0.50289 | 0.50101 | 0.50418 |
+| OFF1 | 0 | -0.00490 | -0.00941 | 0.00081 |
+| CROSS1_C1 | 0 | -0.00400 | -0.00049 | -0.00764 |
+| CROSS1_C2 | 0 | -0.00219 | -0.00113 | -0.00511 |
+| CROSS1_C3 | 0 | 0.00073 | -0.00175 | 0.00590 |
+| SAMPLE1_C2 | 0 | 0.00001 | -0.00516 | 0.00666 |
+| SAMPLE1_C3 | 0 | -0.00752 | -0.00809 | -0.00742 |
+| U1_LOW | -1.875 | -1.900 | -1.876 | -1.941 |
+| U1_HIGH | 1.25 | 2.254 | 2.259 | 2.904 |
+| A2 | 0.25 | 0.24762 | 0.23499 | 0.25956 |
+| B2 | 0.125 | 0.12531 | 0.12292 | 0.12749 |
+| OFF2 | 0 | -0.03017 | -0.04674 | -0.02608 |
+| CROSS2_C1 | 0 | 0.00192 | -0.00301 | -0.00420 |
+| CROSS2_C2 | 0 | -0.00419 | -0.03798 | 0.00527 |
+| CROSS2_C3 | 0 | -0.00675 | -0.03078 | 0.01034 |
+| U2_LOW | -1.875 | -1.674 | -1.377 | -1.792 |
+| U2_HIGH | 1.25 | 1.691 | 1.520 | 1.752 |
+| LATCH_OFFSET | 0 | 0 (not simulated) | 0 (not simulated) | 0 (not simulated) |
+| NOISE_KTC1 | 0 | 0.000455 | 0.000401 | 0.000497 |
+| NOISE_DETECTOR1 | 0 | 0.000660 | 0.000420 | 0.001046 |
+| NOISE_KTC2 | 0 | 0.000644 | 0.000567 | 0.000703 |
+| NOISE_DETECTOR2 | 0 | 0.000653 | 0.000418 | 0.001030 |
+
+| Figure | tt | slow | fast |
 |---|---|---|---|
-| A1 | 0.5 | 0.50289 | 0.50101 |
-| OFF1 | 0 | -0.00490 | -0.00941 |
-| CROSS1_C1 | 0 | -0.00400 | -0.00049 |
-| CROSS1_C2 | 0 | -0.00219 | -0.00113 |
-| CROSS1_C3 | 0 | 0.00073 | -0.00175 |
-| SAMPLE1_C2 | 0 | 0.00001 | -0.00516 |
-| SAMPLE1_C3 | 0 | -0.00752 | -0.00809 |
-| U1_LOW | -1.875 | -1.900 | -1.876 |
-| U1_HIGH | 1.25 | 2.254 | 2.259 |
-| A2 | 0.25 | 0.24762 | 0.23499 |
-| B2 | 0.125 | 0.12531 | 0.12292 |
-| OFF2 | 0 | -0.03017 | -0.04674 |
-| CROSS2_C1 | 0 | 0.00192 | -0.00301 |
-| CROSS2_C2 | 0 | -0.00419 | -0.03798 |
-| CROSS2_C3 | 0 | -0.00675 | -0.03078 |
-| U2_LOW | -1.875 | -1.674 | -1.377 |
-| U2_HIGH | 1.25 | 1.691 | 1.520 |
-| LATCH_OFFSET | 0 | 0 (not simulated) | 0 (not simulated) |
-| NOISE_KTC1 | 0 | 0.000455 | 0.000401 |
-| NOISE_DETECTOR1 | 0 | 0.000660 | 0.000420 |
-| NOISE_KTC2 | 0 | 0.000644 | 0.000567 |
-| NOISE_DETECTOR2 | 0 | 0.000653 | 0.000418 |
+| fit_residual1 (units rms) | 0.00158 | 0.00234 | 0.00137 |
+| fit_residual2 (units rms) | 0.00184 | 0.00561 | 0.00401 |
+| detector 1 input noise (uV rms, .noise estimate) | 264 | 168 | 419 |
+| detector trip point against vcmx (mV) | -37.7 | -22.3 | -40.4 |
+| fit_inl_pct (%FS) | 0.70 | 0.57 | 1.03 |
+| fit_offset_mv | -4.68 | -8.71 | -0.11 |
+| fit_gain_error_pct | -0.42 | -0.58 | -0.15 |
+| CPU time of the characterisation (s) | 113 | 117 | 104 |
 
-| Figure | tt | slow |
-|---|---|---|
-| fit_residual1 (units rms) | 0.00158 | 0.00234 |
-| fit_residual2 (units rms) | 0.00184 | 0.00561 |
-| detector 1 input noise (uV rms, .noise estimate) | 264 | 168 |
-| detector trip point against vcmx (mV) | -37.7 | |
-| fit_inl_pct (%FS) | 0.70 | 0.57 |
-| fit_offset_mv | -4.68 | -8.71 |
-| fit_gain_error_pct | -0.42 | -0.58 |
-| CPU time of the characterisation (s) | 113 | 117 |
-
-U1_HIGH lies well above the 1.25 of the budget. A transfer that ends out of range stopped at 1.65 V in this run (the overload groups do not push it further, so this is a lower bound on where u1 clips).
+U1_HIGH is the highest output that the four up transfers reach (1.65 V at typical, the supply at fast), well above the 1.25 of the budget. The groups push no further, so it is a lower bound on where u1 clips.
 
 ## Accuracy
 
-The int1_linearity bench on the same extracted integrator at typical gave an offset of -5.9 mV and an INL of 0.61 %FS in the last CI run. The fitted INT1 gives -4.7 mV and 0.70 %FS on the same groups. The 1.2 mV between them is 0.003 FS referred to the input, against the 0.02 FS of the agreement row. Part of it is the charge line, which int1_linearity calibrates (Cp/Cf1 = 0.0857 at typical) and the model fit takes as 0.09.
+`signoff sim signoff/pinsig.toml int1_linearity --corner tt` on commit 6951d5d (the same circuit) gave an offset of -5.90 mV, a gain error of -0.59 % and an INL of 0.61 %FS, with a calibrated Cp/Cf1 of 0.140. The fitted INT1 gives -4.68 mV, -0.42 % and 0.70 %FS on the same groups. The 1.2 mV between the offsets is 0.003 FS referred to the input, against the 0.02 FS of the agreement row. The charge line explains 0.4 mV of it: read with Cp/Cf = 0.14 instead of 0.09, the same steps record gives -5.05 mV.
+
+Fitted to the 93 steps of that int1_linearity record (read on the 0.09 line), the INT1 terms come out within two standard errors of the model fit (A1 0.50378, OFF1 -0.00458, CROSS1 -0.00666, -0.00180, 0.00222, SAMPLE1 0.00084, -0.00567). With those INT1 terms and the rest of the typical set, the model gives 62.1 dB for the sine below instead of 61.3 dB, and DC estimates within 0.002 FS of those in the table.
 
 We ran the steps deck once more at typical with reltol=1e-4 (CPU 209 s, not the CI setting):
 
 | Parameter | default reltol | reltol=1e-4 | Move |
-|---|---|---|---|
-| A1 | 0.50289 | 0.50296 | 0.00007 |
-| OFF1 | -0.00490 | -0.00416 | 0.00075 |
+|---|---|---|---|---|
+| A1 | 0.50289 | 0.50296 | 0.00007 | 0.50418 |
+| OFF1 | -0.00490 | -0.00416 | 0.00075 | 0.00081 |
 | fit_offset_mv | -4.68 | -4.32 | 0.36 |
 | fit_residual1 | 0.00158 | 0.00114 | |
 
@@ -87,14 +89,14 @@ The polynomial terms are less certain than the gains. On the typical record thei
 model/tb_model.sv with these parameters, 200 cycles from reset at DC and 2^16 cycles of a -6 dBFS sine at bin 131, SNDR over 500 kHz with a Hann window:
 
 | Input | tt | slow | ideal |
-|---|---|---|---|
+|---|---|---|---|---|
 | x = -0.8, estimate error | -0.0046 | -0.0178 | 0 |
 | x = 0, estimate error | -0.0112 | -0.0196 | 0 |
 | x = +0.8, estimate error | -0.0190 | -0.0295 | 0 |
 | -6 dBFS sine, SNDR (dB) | 61.3 | 54.9 | 64.5 |
 | -6 dBFS sine, largest abs(u1) | 1.20 | 1.30 | 1.11 |
 
-No run overloads. At slow the SAMPLE1 terms alone cost 7.5 dB (note model-sndr-slow).
+No run overloads. At slow the SAMPLE1 terms alone cost 7.5 dB (note model-sndr-corners).
 
 ## Not simulated
 
