@@ -26,9 +26,7 @@ NOISE_DECK = ROOT / "bench/zcd_noise.sp"
 BOLTZMANN = 1.380649e-23
 CS1 = 250e-15
 CS2 = 125e-15
-CROSS_DEGREE = 3
 ITERATIONS = 6
-LOOP_RUNS = 2          # loop segments of the steps deck, each from reset
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
@@ -253,7 +251,7 @@ def ideal_parameters(path=IDEAL):
     return found
 
 
-def fit_record(plot, vdd, runs=LOOP_RUNS):
+def fit_record(plot, vdd, runs=stimulus.MODEL_RUNS):
     """Every parameter that the steps record gives, with each integrator's rms residual. The record holds
     runs loop segments, then one up and one down out of the range, then the closing reset."""
     parts = segments(plot, vdd)

@@ -17,6 +17,7 @@ A2 = 0.25
 B2 = 0.125
 LIMIT = 1.25          # |u1| in units of the reference
 MODEL_STEPS = 24      # loop cycles of the model characterisation
+MODEL_RUNS = 2        # from reset each
 MODEL_U1 = 1.2        # |u1| that those cycles may reach
 MODEL_U2 = 0.9
 MODEL_SEED = 5
@@ -88,26 +89,26 @@ def spread(runs):
     return score
 
 
-def model_groups(steps=MODEL_STEPS, seed=MODEL_SEED, trials=MODEL_TRIALS):
-    """Two runs from reset of steps/2 cycles each, with inputs and bits from a seeded search that keeps both
-    states in range and spreads them (the bits are free, so u2 can swing both ways even though the
-    integrators' offsets make it drift), then the overload groups: four transfers up and four down."""
+def model_groups(steps=MODEL_STEPS, runs=MODEL_RUNS, seed=MODEL_SEED, trials=MODEL_TRIALS):
+    """Loop runs from reset, steps cycles in all, whose inputs and bits come from a seeded search that keeps
+    both states in range and spreads them, then the overload groups: four transfers up and four down. The bits
+    are free rather than the loop's own, so u2 can swing both ways although the offsets make it drift."""
     generator = np.random.default_rng(seed)
     best, best_score = None, -np.inf
     for _ in range(trials):
-        runs = []
-        for _ in range(2):
-            x = np.round(generator.uniform(-1.0, 1.0, steps // 2) * 20) / 20
-            d = generator.choice([-1, 1], steps // 2)
+        found = []
+        for _ in range(runs):
+            x = np.round(generator.uniform(-1.0, 1.0, steps // runs) * 20) / 20
+            d = generator.choice([-1, 1], steps // runs)
             first, second = loop_states(x, d)
             if np.abs(first).max() > MODEL_U1 or np.abs(second).max() > MODEL_U2:
                 break
-            runs.append((x, d, first, second))
-        if len(runs) < 2:
+            found.append((x, d, first, second))
+        if len(found) < runs:
             continue
-        score = spread(runs)
+        score = spread(found)
         if score > best_score:
-            best, best_score = runs, score
+            best, best_score = found, score
     if best is None:
         raise ValueError("no input sequence keeps the states in range")
     loops = [[(float(x), int(d)) for x, d in zip(inputs, bits)] for inputs, bits, _, _ in best]
