@@ -139,12 +139,13 @@ def loop_steps(plot, vdd, end):
 
 def output_levels(plot, vdd, start, end):
     """Lowest and highest output of each integrator, in units, SETTLE after each of its transfer phases in a
-    segment. These are the output nodes themselves: a transfer that leaves the range never brings Vx back to
-    vcmx, and its detector may never open S, so neither the charge line nor the opening applies."""
+    segment, or at its end. These are the output nodes themselves: a transfer that leaves the range never
+    brings Vx back to vcmx, and its detector may never open S, so neither the charge line nor the opening
+    applies."""
     time, half = plot["time"], vdd / 2
     levels = []
     for clock, output in (("v(p2)", "v(u1)"), ("v(p1)", "v(u2)")):
-        ends = [fall + SETTLE for rise, fall in windows(time, plot[clock], half) if rise > start and fall + SETTLE < end]
+        ends = [min(fall + SETTLE, end) for rise, fall in windows(time, plot[clock], half) if rise > start and fall < end]
         values = units(sample(time, plot[output], ends))
         levels.append((values.min(), values.max()))
     return levels

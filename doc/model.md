@@ -63,7 +63,7 @@ From `make model CORNER=tt`, `CORNER=slow` and `CORNER=fast` on commit a14680f (
 | fit_gain_error_pct | -0.42 | -0.58 | -0.15 |
 | CPU time of the characterisation (s) | 113 | 117 | 104 |
 
-U1_HIGH is the highest output that the four up transfers reach (1.65 V at typical, the supply at fast), well above the 1.25 of the budget. The groups push no further, so it is a lower bound on where u1 clips.
+U1_LOW is where the preset leaves u1, near ground. U1_HIGH is the highest output that the four up transfers reach (1.65 V at typical, the supply at fast), well above the 1.25 of the budget. u2 gets only three transfers in each group and is still moving after the last one, so U2_LOW and U2_HIGH are lower bounds on where u2 clips.
 
 ## Accuracy
 
