@@ -17,7 +17,7 @@ The parameters of one corner come from two block decks that meas/fit.py writes a
 - bench/model_steps.sp is the first-integrator bench core (extracted integrator1, ctrl, bias, and integrator2 as its load) with a 41-cycle stimulus from meas/stimulus.py. Two 12-cycle runs from reset take u1 from -1.24 to +1.12 and u2 from -1.0 to +0.5 at typical. Their inputs and bits come from a seeded search that keeps the ideal states in range and maximises the spread of the fit's terms. Two more groups from reset then drive four transfers up (x = 1, d = -1) and four down (x = -1, d = +1), which push both outputs out of range.
 - Held states are read exactly as the modulator bench reads them (meas/modulator.py), on a fixed charge line with Cp/Cf = 0.09. The agreement bench compares against those readings.
 - INT1 steps are fitted by least squares to the first two lines of the model. t1 depends on the fit, so the linear problem is solved again six times with t1 from the last solution. INT2 steps are fitted to the last two lines, each with the u1 that INT1 held before it and the bit present during its own transfer.
-- The clip levels are the output nodes themselves, 1.5 ns after the end of each transfer phase in the overload groups. A transfer that leaves the range never brings Vx back to vcmx, so the charge line does not apply there.
+- The clip levels are the output nodes themselves, 1.5 ns after the end of each transfer phase in the overload groups, or at the next reset if that comes first. A transfer that leaves the range never brings Vx back to vcmx, so the charge line does not apply there.
 - bench/zcd_noise.sp holds both detectors with the switches, charge source and control that they drive in a transfer. A coarse and a fine DC sweep place each at its trip point. The output noise from .noise, integrated from 1 kHz to 100 GHz, divided by the gain at 1 kHz, gives the input-referred noise over the detector's own bandwidth. ngspice has no periodic noise analysis, so this is an estimate.
 - NOISE_KTC1 = sqrt(2kT/Cs1)/0.4 V with Cs1 = 250 fF, and NOISE_KTC2 = sqrt(2kT/Cs2)/0.4 V with Cs2 = 125 fF, at the corner temperature and with nominal capacitors.
 
@@ -71,16 +71,16 @@ U1_LOW is where the preset leaves u1, near ground. U1_HIGH is the highest output
 
 Fitted to the 93 steps of that int1_linearity record (read on the 0.09 line), the INT1 terms come out within two standard errors of the model fit (A1 0.50378, OFF1 -0.00458, CROSS1 -0.00666, -0.00180, 0.00222, SAMPLE1 0.00084, -0.00567). With those INT1 terms and the rest of the typical set, the model gives 62.1 dB for the sine below instead of 61.3 dB, and DC estimates within 0.002 FS of those in the table.
 
-We ran the steps deck once more at typical with reltol=1e-4 (CPU 209 s, not the CI setting):
+We ran the steps deck of the same commit once more at typical and at slow with reltol=1e-4 (209 s and 192 s of CPU, not the CI setting), with the corner's header and netlist from the make model run:
 
-| Parameter | default reltol | reltol=1e-4 | Move |
-|---|---|---|---|---|
-| A1 | 0.50289 | 0.50296 | 0.00007 | 0.50418 |
-| OFF1 | -0.00490 | -0.00416 | 0.00075 | 0.00081 |
-| fit_offset_mv | -4.68 | -4.32 | 0.36 |
-| fit_residual1 | 0.00158 | 0.00114 | |
+| Parameter | tt, default | tt, 1e-4 | Move | slow, default | slow, 1e-4 | Move |
+|---|---|---|---|---|---|---|
+| A1 | 0.50289 | 0.50296 | 0.00007 | 0.50101 | 0.50135 | 0.00034 |
+| OFF1 | -0.00490 | -0.00416 | 0.00075 | -0.00941 | -0.00990 | 0.00049 |
+| fit_offset_mv | -4.68 | -4.32 | 0.36 | -8.71 | -8.52 | 0.19 |
+| fit_residual1 | 0.00158 | 0.00114 | | 0.00234 | 0.00227 | |
 
-The OFF1 move is 0.0015 FS referred to the input, under a tenth of the agreement row, and the A1 move changes an estimate at 0.8 FS by 0.0001 FS.
+The largest OFF1 move is 0.0015 FS referred to the input, under a tenth of the agreement row, and the largest A1 move changes an estimate at 0.8 FS by 0.0005 FS. SAMPLE1_C2 moved by 0.0027 at slow, within its standard error.
 
 The polynomial terms are less certain than the gains. On the typical record their standard errors are 0.0010 to 0.0017 units for the CROSS1 terms and 0.0012 to 0.0014 for A1 times each SAMPLE1 term, of the order of the terms themselves. The residual is not simulator noise, since it stays at 0.0011 units with reltol=1e-4. We take it to be the part of the stop error that follows the length of the transfer (note int1-linearity-open), which neither polynomial describes. More loop cycles would narrow the terms, at 2.5 s of CPU each.
 
@@ -88,15 +88,15 @@ The polynomial terms are less certain than the gains. On the typical record thei
 
 model/tb_model.sv with these parameters, 200 cycles from reset at DC and 2^16 cycles of a -6 dBFS sine at bin 131, SNDR over 500 kHz with a Hann window:
 
-| Input | tt | slow | ideal |
+| Input | tt | slow | fast | ideal |
 |---|---|---|---|---|
-| x = -0.8, estimate error | -0.0046 | -0.0178 | 0 |
-| x = 0, estimate error | -0.0112 | -0.0196 | 0 |
-| x = +0.8, estimate error | -0.0190 | -0.0295 | 0 |
-| -6 dBFS sine, SNDR (dB) | 61.3 | 54.9 | 64.5 |
-| -6 dBFS sine, largest abs(u1) | 1.20 | 1.30 | 1.11 |
+| x = -0.8, estimate error | -0.0046 | -0.0178 | 0.0109 | 0 |
+| x = 0, estimate error | -0.0112 | -0.0196 | -0.0008 | 0 |
+| x = +0.8, estimate error | -0.0190 | -0.0295 | -0.0058 | 0 |
+| -6 dBFS sine, SNDR (dB) | 61.3 | 54.9 | 55.6 | 64.5 |
+| -6 dBFS sine, largest abs(u1) | 1.20 | 1.30 | 1.19 | 1.11 |
 
-No run overloads. At slow the SAMPLE1 terms alone cost 7.5 dB (note model-sndr-corners).
+No run overloads. The slow and fast sets miss the 60 dB of the SNDR row, mostly through the SAMPLE1 terms (note model-sndr-corners).
 
 ## Not simulated
 
