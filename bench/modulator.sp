@@ -1,6 +1,6 @@
 modulator: whole modulator from reset at a DC input, 80 cycles
 
-.options klu
+.options klu bypass=1
 .param xin=0
 .include sources.inc
 .include modulator_drive.inc

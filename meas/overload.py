@@ -83,6 +83,26 @@ def figures(plot, vdd, release=RELEASE):
     return found
 
 
+def model_inputs(lead=20, burst=BURST, after=100):
+    """The bench's input sequence, one value per model cycle from the release of reset."""
+    return [BACK] * lead + [HIGH] * burst + [LOW] * burst + [BACK] * after
+
+
+def model_figures(record, lead=20, burst=BURST):
+    """The same figures from a model record (columns d, u1 and overload per cycle, as model_run writes them).
+    A reset cycle of the model is one with overload set."""
+    d, u1, reset = 2.0 * record["d"] - 1.0, record["u1"], record["overload"].astype(int)
+    high, low, back = lead, lead + burst, lead + 2 * burst
+    rises = np.flatnonzero(np.diff(np.concatenate([[0], reset])) > 0)
+    found = {"resets_high": int(np.count_nonzero((rises >= high) & (rises < low))),
+             "resets_low": int(np.count_nonzero((rises >= low) & (rises < back)))}
+    if reset[back + 5:].any():
+        raise MeasureError("the model is still reset five cycles after the return")
+    found["recovery_cycles"] = recovery(u1[back:], d[back:])
+    found["estimate_after"] = window_estimate(u1, d, len(u1) - WINDOW)
+    return found
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])

@@ -21,3 +21,16 @@ Between the default and reltol=1e-4 alone, at the same 0.1 ns step, inl_pct move
 All decks use the KLU solver (`.options klu`). The ngspice 45 build here falls back to Sparse 1.3 unless a deck asks for KLU, and Sparse took 40% more CPU time on the modulator.
 
 Commands: `signoff sim signoff/pinsig.toml int1_linearity --corner tt`, and for the tightened runs the same decks from build/signoff with the options line and tstep edited, run by hand with one ngspice thread.
+
+## Device bypass in the whole-modulator decks
+
+The modulator and agreement decks also set `bypass=1`, which lets ngspice skip the evaluation of a device whose terminal voltages have not moved since the last iteration. Most of the control logic is idle in any one time step, so the CPU time per run fell by about a third. Both decks read held states to about 1 mV, and the moves are a small fraction of their rows.
+
+We ran the modulator deck of the clean-clone run on commit c7fb4de again at typical with only the options line changed, one ngspice thread each:
+
+| x | dc_error without / with (FS) | int2_step_error without / with (FS) | power_mw without / with | CPU time with bypass |
+|---|---|---|---|---|
+| 0 | 0.0161 / 0.0156 | 0.0030 / 0.0038 | 1.742 / 1.740 | 174 s |
+| 0.8 | 0.0241 / 0.0235 | 0.0034 / 0.0033 | 1.766 / 1.763 | 170 s |
+
+For the 200-cycle agreement deck at x = 0.4 (typical, extracted integrator1 from the same netlists), the transistor estimate read 0.3798 without and 0.3808 with bypass, a move of 0.001 FS against the 0.02 FS agreement row, and the CPU time fell from 523 s to 390 s. The first-integrator benches (int1_step, int1_linearity, wakeup) keep their settings, because their figures sit close to their limits.
