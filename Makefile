@@ -8,7 +8,7 @@ CONFIG := signoff/pinsig.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds test clean
+.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds decimator decimator-flow test clean
 
 all: netlists
 
@@ -77,6 +77,14 @@ layout: layout-gds netlists
 	$(SIGNOFF) run signoff/integrator1.toml
 	$(SIGNOFF) sim $(CONFIG) int1_step --corner tt
 	$(SIGNOFF) sim $(CONFIG) int1_linearity --corner tt
+
+# DECIMATOR
+# The self-checking testbench in Icarus, and the stock OpenROAD flow with its slack and violation figures.
+decimator:
+	bench/decimator.sh
+
+decimator-flow:
+	flow/decimator_flow.sh
 
 # TESTS AND SIGN-OFF
 test: netlists layout-gds
