@@ -1,6 +1,6 @@
 # pinsig
 
-pinsig is a second-order, single-bit, discrete-time delta-sigma modulator IP for SKY130. It runs at 50 MHz and converts a 500 kHz band for the baseband ADC of a duty-cycled receiver, and it sleeps between packets. Both integrators are comparator-based switched-capacitor (CBSC) stages. Each is charged by a non-linear current source whose input PMOS has its gate on the virtual ground, so the output slows as it nears the crossing and stops when the zero-crossing detector flips. A sinc3 decimator by 25 is planned but not built yet.
+pinsig is a second-order, single-bit, discrete-time delta-sigma modulator IP for SKY130. It runs at 50 MHz and converts a 500 kHz band for the baseband ADC of a duty-cycled receiver, and it sleeps between packets. Both integrators are comparator-based switched-capacitor (CBSC) stages. Each is charged by a non-linear current source whose input PMOS has its gate on the virtual ground, so the output slows as it nears the crossing and stops when the zero-crossing detector flips. A sinc3 decimator by 25 in SystemVerilog turns the bitstream into 16-bit words at 2 MS/s (doc/decimator.md).
 
 ## Block diagram
 
@@ -47,9 +47,10 @@ The first integrator is drawn (doc/layout.md), and signoff/pinsig.toml simulates
 | int2_memory (own row) | modulator, int2_step_error (FS), five inputs | at most 0.05 | 0.0029 to 0.0039 | 0.0017 to 0.0028 | 0.0037 to 0.0047 | extracted integrator1 | met |
 | charge_margin, integrator1 configuration | int1_step, charge_margin_ns (ns), every kit cell extracted too | at least 1.5 | 4.54 | 2.09 | 5.36 | extracted integrator1 | met |
 | sndr, sndr_stretch, agreement | model | | | | | none | not built |
-| decimator rows | decimator bench and flow | | | | | none | not built |
+| decimator_bench, decimator_coverage, decimator_reset | decimator: failures, words_checked, unknown_outputs | 0, at least 100, 0 | 0, 321, 0 | | | RTL in Icarus | met |
+| decimator_route and the four slack rows | decimator_flow: drc_violations, setup and hold slack (ns) at ss_100C_1v60 and ff_n40C_1v95, 5% derate | 0, at least 0 | 0 violations, setup 5.582 and 13.627, hold 0.750 and 0.248 | | | routed decimator | met |
 
-All figures are from the clean-clone run of .ci/run on commit dbd319c (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml), which ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The last row is the configuration of kind analog, in which the kit's hd cells inside integrator1 are also simulated from their extracted layouts, which is why it differs a little from the charge_margin row above it. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The crossings outside CI are in doc/crossings.md and the overload run in doc/overload.md.
+All figures are from the clean-clone run of .ci/run on commit dbd319c (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml), which ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The last row is the configuration of kind analog, in which the kit's hd cells inside integrator1 are also simulated from their extracted layouts, which is why it differs a little from the charge_margin row above it. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The crossings outside CI are in doc/crossings.md and the overload run in doc/overload.md. The decimator rows are not from that run but from `make decimator` and `make decimator-flow` on commit 72e6a9a (doc/decimator.md).
 
 The benches are the decks in bench/ (int1_step, int1_linearity, modulator, wakeup, sleep). Each feeds clocks, input and references through 50 ohm with 100 ps edges, uses the bias block and loads each block with its next stage. Python in meas/ reads the raw files where a deck's meas lines can't do the job.
 
@@ -70,7 +71,7 @@ Each bench's CPU time at typical, one ngspice thread, read from the run folders 
 | sleep | 1 | 25 | KLU |
 | int1_step, integrator1 configuration | 1 | 50 | KLU, reltol=1e-4 |
 
-The whole clean-clone run took 19 minutes 28 seconds on 8 cores and 7,980 CPU-seconds (133 CPU-minutes, from `/usr/bin/time` around .ci/run), of which the modulator bench's fifteen runs are about half. A machine with two cores would need a little over an hour. The first cut's clean-clone run took 39.5 minutes and 277 CPU-minutes with the schematic alone. The accuracy of each bench is shown in the note bench-accuracy and the cost of the modulator bench in the note modulator-cpu-time.
+The whole clean-clone run took 19 minutes 28 seconds on 8 cores and 7,980 CPU-seconds (133 CPU-minutes, from `/usr/bin/time` around .ci/run), of which the modulator bench's fifteen runs are about half. A machine with two cores would need a little over an hour. The first cut's clean-clone run took 39.5 minutes and 277 CPU-minutes with the schematic alone. The decimator's testbench takes 0.3 s and its flow 225 CPU-seconds (146 s on two threads), which the clean-clone figures above do not include. The accuracy of each bench is shown in the note bench-accuracy and the cost of the modulator bench in the note modulator-cpu-time.
 
 ## Tools
 
@@ -80,6 +81,7 @@ The project needs:
 - Magic, netgen and KLayout (with its Python module) for the layout.
 - Python 3 with numpy and pytest (installed into build/venv by .ci/run).
 - GNU make.
+- Icarus Verilog for the decimator testbench, and Yosys, OpenROAD and the OpenROAD flow scripts (FLOW_HOME, /opt/orfs/flow by default) for its flow.
 
 ## Use
 
@@ -91,6 +93,8 @@ The project needs:
 | `make stimulus` | rewrites the committed PWL stimulus of the first-integrator benches |
 | `make layout` | draws integrator1 (build/layout/integrator1.gds), runs `signoff run signoff/integrator1.toml`, then int1_step and int1_linearity at typical on the extracted integrator1 |
 | `make layout-gds` | only draws the GDS; `make test` does this before sign-off |
+| `make decimator` | compiles and runs the decimator's self-checking testbench in Icarus |
+| `make decimator-flow` | runs the decimator through the stock OpenROAD flow and prints its routing violations and slack |
 
 .ci/run installs what it needs and runs `make test` from a clean clone.
 
@@ -101,4 +105,5 @@ The project needs:
 - doc/layout.md, the layout of the first integrator
 - doc/crossings.md, the crossings of corners run outside CI
 - doc/overload.md, the overload run
+- doc/decimator.md, the sinc3 decimator, its testbench and its flow
 - doc/notes/, one note for each design failure, with its cause and fix
