@@ -312,5 +312,5 @@ The last delay cell of int_ctrl became a clkdlybuf4s25_1 and the tail-bias diode
      - A late latch decision can move the DAC after the charge starts
      - At slow, with the 0.4 ns minimum clock gap, a StrongARM decision that takes more than about 0.9 ns after p1 falls (a small u2 - vmid) flips d after E rises. On a short transfer the 0.24 V step of vx1 carries it past the trip point, an error of about 0.2 FS in that step. Before the change the same case had about 0.4 ns more room.
      - serious
-     - No change. The late_decision bench repeats ten transfers with d settling 0.8 ns after p1 falls at a 0.4 ns gap, and at slow on the extracted integrator the largest difference from the same transfers with d settled early is 0.0086 FS, in the first transfer after reset (``signoff sim signoff/pinsig.toml late_decision --corner slow``, commit c6d43f4 with the bench added). Later decisions were not swept.
+     - No change. The late_decision bench repeats ten transfers with d settling 0.8 ns after p1 falls at a 0.4 ns gap, and at slow on the extracted integrator the largest difference from the same transfers with d settled early is 0.0086 FS, in the first transfer after reset (``signoff sim signoff/pinsig.toml late_decision --corner slow``, commit ea39e91). Later decisions were not swept.
      - late_decision (own row, slow, at most 0.02 FS)
