@@ -171,3 +171,42 @@ def linearity_record(path, calibration_path, inputs=np.linspace(-1, 1, 21), gain
     names += ["v(vcmx)", "v(kick)"]
     write_raw(calibration_path, names, [time, p1, p2, irst, u, sp, sz, vx, np.full_like(time, VCMX), kick])
     return table
+
+
+def model_loop(inputs, b2=0.125, latch_offset=0.0):
+    """The model's ideal loop from reset, one input a cycle: (d, u1, u2) after each cycle's transfers."""
+    u1 = u2 = 0.0
+    found = []
+    for x in inputs:
+        d = 1 if u2 + latch_offset >= 0 else -1
+        u1 += 0.5 * (x - d)
+        u2 += 0.25 * u1 - b2 * d
+        found.append((d, u1, u2))
+    return [np.array(column) for column in zip(*found)]
+
+
+def model_output(path, inputs, b2=0.125, late_bits=False, lines=None):
+    """A file as the model testbench writes it. late_bits prints each line with the bit of the cycle before
+    (read on the wrong clock edge), and lines, if given, keeps only that many lines."""
+    d, u1, u2 = model_loop(inputs, b2)
+    if late_bits:
+        d = np.concatenate([[1], d[:-1]])
+    text = [f"{cycle} {x:.6f} {int(bit > 0)} {first:.9f} {second:.9f} 0"
+            for cycle, (x, bit, first, second) in enumerate(zip(inputs, d, u1, u2))]
+    with open(path, "w") as stream:
+        stream.write("\n".join(text[:lines]) + "\n")
+    return d, u1, u2
+
+
+def sine(cycles=2 ** 16, tone_bin=131, amplitude=0.5):
+    return amplitude * np.sin(2 * np.pi * tone_bin * np.arange(cycles) / cycles)
+
+
+def in_band_noise(power, cycles=2 ** 16, tone_bin=131, edge=655, seed=3):
+    """Noise of exactly the given in-band power: equal sines at random phases on every fourth bin up to the
+    band edge, clear of the tone. Under a Hann window each keeps to its own three bins."""
+    bins = np.array([index for index in range(4, edge, 4) if abs(index - tone_bin) > 3])
+    phases = np.random.default_rng(seed).uniform(0, 2 * np.pi, len(bins))
+    amplitude = np.sqrt(2 * power / len(bins))
+    time = np.arange(cycles) / cycles
+    return amplitude * np.sin(2 * np.pi * np.outer(time, bins) + phases).sum(axis=1)

@@ -1,0 +1,48 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+import modulator
+from rawfile import transient
+from spectrum import read_model_output
+from transfers import MeasureError
+
+CYCLES = 200
+
+
+def transistor_estimate(path, vdd, cycles=CYCLES):
+    """The input estimate over the first cycles transfers after reset in a whole-modulator raw file."""
+    found = modulator.record_transfers(transient(path), vdd)
+    return modulator.estimate(found["u1"], found["d"], found["u1_start"], cycles)
+
+
+def model_estimate(path, cycles=CYCLES):
+    """The same estimate from the model's output file. The model starts from reset, so u1[0] is zero."""
+    output = read_model_output(path, cycles)
+    if np.ptp(output["x"][:cycles]) > 1e-6:
+        raise MeasureError(f"{path}: the model input is not a DC level")
+    if output["overload"][:cycles].any():
+        raise MeasureError(f"{path}: an overload reset in the first {cycles} cycles breaks the estimate")
+    return modulator.estimate(output["u1"], output["d"], 0.0, cycles)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("raw", help="whole-modulator raw file")
+    parser.add_argument("model", help="model output file of the same input")
+    parser.add_argument("--cycles", type=int, default=CYCLES)
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    args = parser.parse_args()
+    if args.vdd is None:
+        parser.error("no --vdd and no SIGNOFF_VDD")
+    transistors = transistor_estimate(args.raw, args.vdd, args.cycles)
+    model = model_estimate(args.model, args.cycles)
+    print(f"transistor_estimate = {transistors:.6f}")
+    print(f"model_estimate = {model:.6f}")
+    print(f"estimate_error = {abs(model - transistors):.6f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
