@@ -8,7 +8,7 @@ CONFIG := signoff/pinsig.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds test clean
+.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds test datasheet clean
 
 all: netlists
 
@@ -77,6 +77,12 @@ layout: layout-gds netlists
 	$(SIGNOFF) run signoff/integrator1.toml
 	$(SIGNOFF) sim $(CONFIG) int1_step --corner tt
 	$(SIGNOFF) sim $(CONFIG) int1_linearity --corner tt
+
+# DATASHEET
+# doc/datasheet.md and its plots from the last signoff run of each configuration. It fails when a report is
+# missing or a tracked source has changed since the run. The plots need matplotlib, which CI does not install.
+datasheet:
+	$(PYTHON) meas/datasheet.py
 
 # TESTS AND SIGN-OFF
 test: netlists layout-gds

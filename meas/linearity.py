@@ -99,6 +99,11 @@ def fit(x, d, step):
     return solution[0], solution[1], solution[2], step - design @ solution
 
 
+def deviations(x, d, step):
+    """Each step's distance from the straight line, in percent of the step span."""
+    return fit(x, d, step)[3] / SPAN * 100
+
+
 def figures(x, d, step):
     gain, plus, minus, residual = fit(x, d, step)
     # Ideal constants are -a1 Vref and +a1 Vref; what both share is the offset.

@@ -40,17 +40,22 @@ def steps(plot, vdd, line=None):
     return opened, d, np.diff(np.concatenate([start, u1])), enabled[0]
 
 
-def step_error(ends, d, step, enabled, settled=SETTLED):
-    """Worst deviation in percent of the steady-state step of the same bit."""
+def deviations(ends, d, step):
+    """Each step against the steady-state step of its bit, in percent."""
     late = ends >= ends[0] + 0.75 * (ends[-1] - ends[0])
-    checked = ends > enabled + settled
-    errors = []
+    found = np.empty(len(step))
     for bit in (1, -1):
         reference = step[late & (d == bit)]
         if len(reference) < 3:
             raise MeasureError(f"fewer than three steady-state steps with d = {bit}")
         steady = np.mean(reference)
-        errors += list((step[checked & (d == bit)] - steady) / abs(steady) * 100)
+        found[d == bit] = (step[d == bit] - steady) / abs(steady) * 100
+    return found
+
+
+def step_error(ends, d, step, enabled, settled=SETTLED):
+    """Worst deviation in percent of the steady-state step of the same bit."""
+    errors = deviations(ends, d, step)[ends > enabled + settled]
     if len(errors) < 10:
         raise MeasureError(f"only {len(errors)} steps end after {settled * 1e9:g} ns")
     return abs(worst(errors))

@@ -1,0 +1,436 @@
+import argparse
+import csv
+import hashlib
+import json
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ("pinsig", "integrator1")
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# Command benches whose figures come from no transistor netlist, by bench name.
+LOGIC_TAGS = {"decimator": "RTL", "decimator_flow": "flow"}
+MODEL_BENCHES = ("sndr",)
+AGREEMENT_BENCHES = ("agreement",)
+
+SPECTRUM_PNG = "datasheet_spectrum.png"
+LINEARITY_PNG = "datasheet_linearity.png"
+WAKEUP_PNG = "datasheet_wakeup.png"
+LAYOUT_PNG = "layout_integrator1.png"
+COLORS = ["tab:blue", "tab:orange", "tab:green", "tab:purple", "tab:brown", "tab:gray"]
+
+
+class DatasheetError(Exception):
+    """A run or configuration that lacks what the datasheet needs."""
+
+
+# CONFIGURATION
+
+def load_config(root, name):
+    """Rows, corners, benches and whether a cell is simulated from its layout, with includes merged."""
+    path = root / "signoff" / f"{name}.toml"
+    if not path.is_file():
+        raise DatasheetError(f"no configuration {path}")
+    parts = [tomllib.loads(path.read_text())]
+    include = parts[0].get("include", [])
+    for other in [include] if isinstance(include, str) else include:
+        parts.insert(0, tomllib.loads((root / other).read_text()))
+    rows, corners, benches, cells = [], [], {}, []
+    for part in parts:
+        rows += part.get("spec", [])
+        corners += part.get("corner", [])
+        benches |= {bench["name"]: bench for bench in part.get("bench", [])}
+        cells += part.get("cell", []) + [part.get("library", {})]
+    return dict(name=name, path=f"signoff/{name}.toml", rows=rows, corners={corner["name"]: corner for corner in corners},
+                benches=benches, drawn=any("layout" in cell for cell in cells))
+
+
+def tag(bench, netlist, drawn):
+    """schematic, extracted, model, RTL or flow, from the bench and the netlist column of values.csv."""
+    if bench in LOGIC_TAGS:
+        return LOGIC_TAGS[bench]
+    if bench in MODEL_BENCHES:
+        return "model"
+    if netlist == "schematic":
+        transistors = "schematic"
+    elif netlist == "layout" or netlist in ("configured", None):
+        transistors = "extracted" if drawn else "schematic"
+    else:
+        raise DatasheetError(f"unknown netlist kind '{netlist}' in values.csv")
+    return f"model against {transistors}" if bench in AGREEMENT_BENCHES else transistors
+
+
+# RUN RESULTS
+
+def load_run(root, name):
+    folder = root / "build" / "signoff" / name
+    path = folder / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"no report {path}: run signoff run signoff/{name}.toml first")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path} is not readable JSON ({error})") from None
+    for key in ("verdict", "figures", "checks", "inputs"):
+        if key not in report:
+            raise DatasheetError(f"{path} has no '{key}'")
+    if "spec" not in report["checks"] or "items" not in report["checks"]["spec"]:
+        raise DatasheetError(f"{path} has no spec check: the run left the specification rows out")
+    date = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc)
+    return dict(name=name, folder=folder, report=report, date=date,
+                values=read_values(folder / "spec" / "values.csv"), table=read_table(folder / "spec" / "table.md"))
+
+
+def read_values(path):
+    if not path.is_file():
+        raise DatasheetError(f"no {path}")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path} does not begin with {','.join(VALUES_HEADER)}")
+    values = []
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}:{number}: {len(line)} fields")
+        try:
+            values.append(dict(zip(VALUES_HEADER, line)) | {"value": float(line[2])})
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: '{line[2]}' is not a number") from None
+    return values
+
+
+def read_table(path):
+    """The rows of table.md by their description."""
+    if not path.is_file():
+        raise DatasheetError(f"no {path}")
+    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
+    split = [[cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line)[1:-1]] for line in lines]
+    if len(split) < 2 or split[0] != TABLE_HEADER:
+        raise DatasheetError(f"{path} has no table with the columns {', '.join(TABLE_HEADER)}")
+    table = {}
+    for cells in split[2:]:
+        if len(cells) != len(TABLE_HEADER):
+            raise DatasheetError(f"{path}: a row with {len(cells)} columns")
+        table[cells[0]] = dict(zip(TABLE_HEADER, cells))
+    return table
+
+
+def collect_rows(config, run):
+    """Every row of the configuration with its table line, its values, its tag and its pending reason."""
+    items = {item["name"]: item for item in run["report"]["checks"]["spec"]["items"]}
+    names = {row["name"] for row in config["rows"]}
+    if unknown := sorted({value["row"] for value in run["values"]} - names):
+        raise DatasheetError(f"values.csv of {run['name']} holds rows that {config['path']} lacks: {', '.join(unknown)}")
+    found = []
+    for row in config["rows"]:
+        about = row.get("about") or row["name"]
+        if about not in run["table"]:
+            raise DatasheetError(f"table.md of {run['name']} has no row '{about}'")
+        if row["name"] not in items and not row.get("stretch"):
+            raise DatasheetError(f"the report of {run['name']} has no spec item {row['name']}")
+        bench = row["figure"].split(".")[0]
+        values = [value | {"tag": tag(bench, value["netlist"], config["drawn"])}
+                  for value in run["values"] if value["row"] == row["name"]]
+        tags = sorted({value["tag"] for value in values}) or [tag(bench, None, config["drawn"])]
+        found.append(dict(name=row["name"], bench=bench, spec=row, line=run["table"][about], values=values,
+                          tag=", ".join(tags), pending=items.get(row["name"], {}).get("pending")))
+    return found
+
+
+def worst(values, spec):
+    """The value farthest to the failing side of its limit: the lowest under a min, else the highest."""
+    if not values:
+        raise DatasheetError(f"no value of {spec['name']} to pick the worst from")
+    numbers = np.array([value["value"] for value in values])
+    if np.isnan(numbers).any():
+        raise DatasheetError(f"an undefined value of {spec['name']}")
+    return values[int(np.argmin(numbers) if "min" in spec else np.argmax(numbers))]
+
+
+def run_folder(run, bench, where):
+    """The run folder of one value: 'tt xin=0.4' is spec/BENCH/tt_xin_0.4."""
+    return run["folder"] / "spec" / bench / re.sub(r"[ =]", "_", where)
+
+
+# SOURCES OF THE RUN
+
+def git(root, *words):
+    try:
+        return subprocess.run(["git", *words], cwd=root, capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"git {' '.join(words)} failed: {error}") from None
+
+
+def commit_of(root, run):
+    """The commit that made the run. The report lists the hash of every input, and each tracked one
+    must still match, or the figures would be credited to sources that did not make them. Build outputs
+    are skipped because Magic stamps the GDS with the time it was written."""
+    tracked = set(git(root, "ls-files").splitlines())
+    inputs = {os.path.normpath(path): digest for path, digest in run["report"]["inputs"].items()}
+    inputs = {path: digest for path, digest in inputs.items() if path in tracked}
+    changed = [path for path, digest in sorted(inputs.items())
+               if not (root / path).is_file() or hashlib.sha256((root / path).read_bytes()).hexdigest() != digest]
+    if changed:
+        raise DatasheetError(f"{len(changed)} sources differ from the {run['name']} run ({', '.join(changed[:5])}): "
+                             "rerun signoff run before the datasheet")
+    commit = git(root, "rev-parse", "--short", "HEAD").strip()
+    edited = [line[3:] for line in git(root, "status", "--porcelain", "--", *inputs).splitlines()] if inputs else []
+    return commit + (f" with uncommitted changes to {', '.join(edited)}" if edited else "")
+
+
+# NOISE AND MODEL OUTPUT
+
+def noise_figures(run):
+    """fit_noise_* figures that the fit printed in each sndr run, by run folder."""
+    found = {}
+    for folder in sorted((run["folder"] / "spec" / "sndr").glob("*")):
+        log = folder / "run.log"
+        if log.is_file():
+            pairs = re.findall(r"^(fit_noise_\w+)\s*=\s*(\S+)", log.read_text(), re.M)
+            if pairs:
+                found[folder.name] = {name: float(value) for name, value in pairs}
+    return found
+
+
+def spectrum_source(rows, run):
+    """(where, model output file) of the lowest SNDR, or None when the sndr row has no value."""
+    row = next((row for row in rows if row["name"] == "sndr"), None)
+    if row is None or not row["values"]:
+        return None
+    chosen = worst(row["values"], row["spec"])
+    path = run_folder(run, "sndr", chosen["where"]) / "model_output.txt"
+    if not path.is_file():
+        raise DatasheetError(f"the sndr run at {chosen['where']} left no {path.name}")
+    return chosen["where"], path
+
+
+def corner_runs(rows, run, config, row_name, bench, files):
+    """(corner, folder, vdd) of every corner of a row, each with the files its plot needs."""
+    row = next((row for row in rows if row["name"] == row_name), None)
+    if row is None or not row["values"]:
+        raise DatasheetError(f"the {run['name']} run has no value of {row_name}")
+    found = []
+    for value in row["values"]:
+        corner = value["where"].split()[0]
+        folder = run_folder(run, bench, value["where"])
+        if missing := [name for name in files if not (folder / name).is_file()]:
+            raise DatasheetError(f"{folder} lacks {', '.join(missing)}")
+        found.append((value["where"], folder, config["corners"][corner]["vdd"]))
+    return found
+
+
+# COLLECTION
+
+def collect(root):
+    """Everything the datasheet shows, checked. Nothing is written before this has passed."""
+    sheet = {"configs": []}
+    for name in CONFIGS:
+        config, run = load_config(root, name), load_run(root, name)
+        rows = collect_rows(config, run)
+        sheet["configs"].append(dict(config=config, run=run, rows=rows, commit=commit_of(root, run)))
+    main = sheet["configs"][0]
+    sheet["spectrum"] = spectrum_source(main["rows"], main["run"])
+    sheet["noise"] = noise_figures(main["run"])
+    sheet["linearity"] = corner_runs(main["rows"], main["run"], main["config"], "linearity", "int1_linearity",
+                                     ["int1_linearity.raw", "int1_calibration.raw"])
+    sheet["wakeup"] = corner_runs(main["rows"], main["run"], main["config"], "wakeup", "wakeup",
+                                  ["wakeup.raw", "wakeup_calibration.raw"])
+    if not (root / "doc" / LAYOUT_PNG).is_file():
+        raise DatasheetError(f"no doc/{LAYOUT_PNG}")
+    return sheet
+
+
+# PLOTS
+
+def draw(sheet, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    import linearity
+    import spectrum
+    import wakeup
+    from rawfile import transient
+    from transfers import VREF
+
+    if sheet["spectrum"]:
+        where, path = sheet["spectrum"]
+        bits = spectrum.read_model_output(path, spectrum.CYCLES)["d"][-spectrum.CYCLES:]
+        spectrum.plot(folder / SPECTRUM_PNG, bits,
+                      title=f"Model output at {where}, SNDR {spectrum.sndr(bits):.1f} dB")
+    else:
+        (folder / SPECTRUM_PNG).unlink(missing_ok=True)
+
+    figure, axes = pyplot.subplots(figsize=(6, 3.2), dpi=100)
+    for (where, run, vdd), color in zip(sheet["linearity"], COLORS):
+        line = linearity.charge_line(transient(run / "int1_calibration.raw"), vdd)
+        x, d, step, _ = linearity.steps(transient(run / "int1_linearity.raw"), vdd, line)
+        deviation = linearity.deviations(x, d, step)
+        for bit, marker in ((1, "o"), (-1, "x")):
+            axes.plot(x[d == bit] / VREF, deviation[d == bit], marker, color=color, markersize=3,
+                      label=f"{where}, d = {bit:+d}")
+    for limit in (-0.1, 0.1):
+        axes.axhline(limit, color="tab:red", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("Input (FS)")
+    axes.set_ylabel("Step deviation (%FS)")
+    axes.legend(fontsize=6, ncol=3)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(folder / LINEARITY_PNG)
+    pyplot.close(figure)
+
+    figure, axes = pyplot.subplots(figsize=(6, 3.2), dpi=100)
+    for where, run, vdd in sheet["wakeup"]:
+        line = linearity.charge_line(transient(run / "wakeup_calibration.raw"), vdd, prefix="xdut.")
+        ends, d, step, enabled = wakeup.steps(transient(run / "wakeup.raw"), vdd, line)
+        axes.plot((ends - enabled) * 1e9, wakeup.deviations(ends, d, step), ".-", markersize=3, linewidth=0.4, label=where)
+    for limit in (-1, 1):
+        axes.axhline(limit, color="tab:red", linewidth=0.8, linestyle="--")
+    axes.axvline(wakeup.SETTLED * 1e9, color="gray", linewidth=0.8)
+    axes.set_xlabel("Step end after enable (ns)")
+    axes.set_ylabel("Step against steady state (%)")
+    axes.legend(fontsize=7)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(folder / WAKEUP_PNG)
+    pyplot.close(figure)
+
+
+# DOCUMENT
+
+def cell(text):
+    return str(text).replace("|", r"\|")
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    return lines + ["| " + " | ".join(cell(item) for item in row) + " |" for row in rows]
+
+
+def run_words(entry):
+    run = entry["run"]
+    return f"{entry['config']['path']} at commit {entry['commit']}, report of {run['date']:%Y-%m-%d %H:%M} UTC"
+
+
+def render(sheet):
+    main = sheet["configs"][0]
+    lines = ["# pinsig datasheet", "",
+             "pinsig is a second-order, single-bit, discrete-time delta-sigma modulator on SKY130. Both integrators "
+             "are comparator-based switched-capacitor stages with a non-linear charge source. It runs at 50 MHz, "
+             "converts a 500 kHz band and sleeps between packets.", "",
+             "Every figure below comes from the last `signoff run` of each configuration and is tagged with what was "
+             "simulated. `make datasheet` writes this file from those runs.", ""]
+
+    lines += ["## Runs", ""]
+    lines += table(["Configuration", "Verdict", "Commit", "Report date (UTC)"],
+                   [[entry["config"]["path"], entry["run"]["report"]["verdict"], entry["commit"],
+                     f"{entry['run']['date']:%Y-%m-%d %H:%M}"] for entry in sheet["configs"]])
+    lines += ["", "We use these tags:",
+              "- extracted: in signoff/pinsig.toml the first integrator is simulated from its extracted layout "
+              "(capacitance only) and every other block from its schematic with junction areas. In "
+              "signoff/integrator1.toml the kit cells inside the first integrator are extracted too.",
+              "- schematic: every block from its schematic.",
+              "- model: the real-number SystemVerilog model, with parameters fitted to block simulations at the same corner.",
+              "- model against extracted: the model's input estimate compared with the same estimate on transistors.",
+              "- RTL and flow: the decimator in Icarus and through the OpenROAD flow.", ""]
+    lines += table(["Corner", "Process", "Supply (V)", "Temperature (C)", "Passives"],
+                   [[name, corner.get("process", ""), corner.get("vdd", ""), corner.get("temp", ""),
+                     corner.get("res", "typical")] for name, corner in main["config"]["corners"].items()])
+
+    for entry in sheet["configs"]:
+        lines += ["", f"## Rows of {entry['config']['path']}", "",
+                  f"From {run_words(entry)}. Where gives the corner, the sample or the input of the worst value.", ""]
+        lines += table(["Row", "Description", "Limit", "Worst", "Unit", "Where", "Tag", "Status"],
+                       [[row["name"], row["line"]["Row"], row["line"]["Limit"], row["line"]["Worst"] or "none",
+                         row["line"]["Unit"], row["line"]["Where"], row["tag"], row["line"]["Status"]]
+                        for row in entry["rows"]])
+        pending = [row for row in entry["rows"] if row["pending"]]
+        if pending:
+            lines += ["", "Rows that are open, with the reason recorded for each:", ""]
+            lines += [f"- {row['name']}: {row['pending']}" for row in pending]
+        checks = [[name, check["status"], "; ".join(item["text"] for item in check["items"]) or "; ".join(check["notes"])]
+                  for name, check in entry["run"]["report"]["checks"].items() if name != "spec"]
+        if checks:
+            lines += ["", "Other checks of the same run:", ""]
+            lines += table(["Check", "Status", "Result"], checks)
+        others = {name: value for name, value in entry["run"]["report"]["figures"].items() if not name.startswith("spec.")}
+        if others:
+            lines += ["", "Other figures of the same run:", ""]
+            lines += table(["Figure", "Value"], [[name, f"{value:.6g}"] for name, value in others.items()])
+
+    lines += ["", "## Every value", "",
+              "Each value of each run, as signoff recorded it in its table of values.", ""]
+    lines += table(["Configuration", "Row", "Where", "Value", "Unit", "Tag"],
+                   [[entry["config"]["name"], value["row"], value["where"], f"{value['value']:.6g}", value["unit"],
+                     value["tag"]] for entry in sheet["configs"] for row in entry["rows"] for value in row["values"]])
+
+    lines += ["", "## Plots", ""]
+    if sheet["spectrum"]:
+        where = sheet["spectrum"][0]
+        lines += [f"Model output spectrum at the corner of the lowest SNDR ({where}), 2^16 bits with a Hann window, "
+                  f"from the sndr run folder of {run_words(main)}. Tag: model.", "",
+                  f"![Model spectrum]({SPECTRUM_PNG})", ""]
+    else:
+        lines += ["The sndr row has no value in this run, so no model spectrum is shown.", ""]
+    corners = ", ".join(where for where, _, _ in sheet["linearity"])
+    lines += [f"First-integrator step deviation from the straight line across the input range, at {corners}, "
+              f"from the int1_linearity run folders of {run_words(main)}. The dashed lines are the limit. "
+              f"Tag: {next(row['tag'] for row in main['rows'] if row['name'] == 'linearity')}.", "",
+              f"![Step deviation]({LINEARITY_PNG})", ""]
+    corners = ", ".join(where for where, _, _ in sheet["wakeup"])
+    lines += [f"First-integrator steps after enable against the steady-state step of the same DAC bit, at {corners}, "
+              f"from the wakeup run folders of {run_words(main)}. Steps that end after the vertical line must stay "
+              f"within the dashed lines. Tag: {next(row['tag'] for row in main['rows'] if row['name'] == 'wakeup')}.", "",
+              f"![Wake-up steps]({WAKEUP_PNG})", "",
+              "The drawn first integrator (layout picture, not a simulation):", "", f"![integrator1 layout]({LAYOUT_PNG})"]
+
+    lines += ["", "## Noise", "",
+              "ngspice has no periodic noise analysis and its devices are silent in transient, so no transistor figure "
+              "above contains noise. The model adds sampled kT/C noise and the detector noise at each virtual ground. "
+              "The detector noise is an estimate from a .noise analysis, not a simulation of the clocked circuit."]
+    if sheet["noise"]:
+        names = sorted({name for figures in sheet["noise"].values() for name in figures})
+        lines += ["", "The figures that the fit printed in each sndr run (units of the reference, rms):", ""]
+        lines += table(["Run", *names], [[where, *(f"{figures[name]:.4g}" if name in figures else "" for name in names)]
+                                         for where, figures in sheet["noise"].items()])
+    else:
+        lines += ["", "The sndr runs printed no fitted noise figures, so the detector noise estimate is absent from this run."]
+
+    lines += ["", "## Not simulated", "",
+              "- Noise on transistors, for the reason above.",
+              "- The second integrator, the latch, the bias and the control on their layouts. Only the first integrator is drawn.",
+              "- The decimator on transistors or together with the modulator. It is run at register level and through the flow alone.",
+              "- A long spectrum on transistors. The SNDR rows are from the model, which the agreement row compares with "
+              "the transistors on the input estimate.",
+              "- Mismatch, except in the rows that list samples.",
+              "- The crossings of the corners and the overload run. They are separate make targets with their own "
+              "records (doc/crossings.md and doc/overload.md) and are not part of these runs.", ""]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--root", type=Path, default=ROOT)
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.md")
+    args = parser.parse_args()
+    try:
+        sheet = collect(args.root)
+        draw(sheet, args.out.parent)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    args.out.write_text(render(sheet))
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,179 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "meas"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import datasheet  # noqa: E402
+from cases import signoff_run  # noqa: E402
+from cases.signoff_run import corners  # noqa: E402
+from datasheet import DatasheetError  # noqa: E402
+
+PINSIG = {"charge_margin": corners("tt", "slow", "fast", value=2.5),
+          "linearity": [("tt", 0.6), ("slow", 1.04), ("fast", 0.97)],
+          "wakeup": corners("tt", "slow", "fast", value=0.9),
+          "sndr": [("tt", 63.1), ("slow", 61.2), ("fast", 62.4)],
+          "agreement": corners("tt xin=0.4", "slow xin=0.4", value=0.004),
+          "decimator_bench": corners("tt", value=0)}
+INTEGRATOR1 = {"charge_margin": corners("tt", "slow", "fast", value=2.1)}
+
+
+@pytest.fixture
+def root(tmp_path):
+    signoff_run.project(tmp_path)
+    signoff_run.run(tmp_path, "pinsig", PINSIG, noise={"tt": {"fit_noise_detector1": 0.00075, "fit_noise_ktc1": 0.00045}})
+    signoff_run.run(tmp_path, "integrator1", INTEGRATOR1)
+    output = tmp_path / "build" / "signoff" / "pinsig" / "spec" / "sndr"
+    for place, _ in PINSIG["sndr"]:
+        (output / place).mkdir(parents=True, exist_ok=True)
+        (output / place / "model_output.txt").write_text("0 0.0 1 0.0 0.0 0\n")
+    return tmp_path
+
+
+def rows(sheet, config=0):
+    return {row["name"]: row for row in sheet["configs"][config]["rows"]}
+
+
+# TAGS AND RUNS
+
+def test_rows_are_tagged(root):
+    sheet = datasheet.collect(root)
+    pinsig, integrator1 = rows(sheet), rows(sheet, 1)
+    assert pinsig["linearity"]["tag"] == "extracted"
+    assert pinsig["sndr"]["tag"] == "model"
+    assert pinsig["agreement"]["tag"] == "model against extracted"
+    assert pinsig["decimator_bench"]["tag"] == "RTL"
+    assert pinsig["decimator_hold_fast"]["tag"] == "flow"
+    assert integrator1["charge_margin"]["tag"] == "extracted"
+    assert all(value["tag"] == "extracted" for value in pinsig["charge_margin"]["values"])
+
+
+def test_schematic_run_is_tagged_schematic():
+    assert datasheet.tag("int1_step", "schematic", True) == "schematic"
+    assert datasheet.tag("int1_step", "configured", False) == "schematic"
+    assert datasheet.tag("agreement", "schematic", True) == "model against schematic"
+    with pytest.raises(DatasheetError, match="unknown netlist"):
+        datasheet.tag("int1_step", "guessed", True)
+
+
+def test_document_names_runs_and_figures(root):
+    sheet = datasheet.collect(root)
+    text = datasheet.render(sheet)
+    commit = signoff_run.subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                                        text=True).stdout.strip()
+    assert f"| signoff/pinsig.toml | OPEN | {commit} |" in text
+    assert "| pinsig | linearity | slow | 1.04 | %FS | extracted |" in text
+    assert "| integrator1 | charge_margin | fast | 2.1 | ns | extracted |" in text
+    assert "| integrator1.area_um2 | 6109.5 |" in text
+    assert "corner of the lowest SNDR (slow)" in text
+    assert "| tt | 0.00075 | 0.00045 |" in text
+    assert "- sndr: not built" not in text
+
+
+def test_noise_absent_is_said(root):
+    for log in (root / "build" / "signoff" / "pinsig" / "spec" / "sndr").glob("*/run.log"):
+        log.unlink()
+    assert "detector noise estimate is absent" in datasheet.render(datasheet.collect(root))
+
+
+def test_sndr_not_built_leaves_no_spectrum(tmp_path):
+    signoff_run.project(tmp_path)
+    signoff_run.run(tmp_path, "pinsig", {name: found for name, found in PINSIG.items() if name != "sndr"})
+    signoff_run.run(tmp_path, "integrator1", INTEGRATOR1)
+    sheet = datasheet.collect(tmp_path)
+    assert sheet["spectrum"] is None
+    assert "no model spectrum is shown" in datasheet.render(sheet)
+
+
+# WORST PICKS
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(order):
+    values = [{"where": where, "value": value} for where, value in [("tt", 63.1), ("slow", 61.2), ("fast", 62.4)]][::order]
+    assert datasheet.worst(values, {"name": "sndr", "min": 60})["where"] == "slow"
+    assert datasheet.worst(values, {"name": "sndr", "max": 70})["where"] == "tt"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spectrum_corner_in_both_orders(tmp_path, order):
+    signoff_run.project(tmp_path)
+    signoff_run.run(tmp_path, "pinsig", PINSIG | {"sndr": [("tt", 62.0), ("slow", 63.0), ("fast", 61.5)][::order]})
+    signoff_run.run(tmp_path, "integrator1", INTEGRATOR1)
+    output = tmp_path / "build" / "signoff" / "pinsig" / "spec" / "sndr" / "fast" / "model_output.txt"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text("0 0.0 1 0.0 0.0 0\n")
+    assert datasheet.collect(tmp_path)["spectrum"] == ("fast", output)
+
+
+# MISSING OR STALE RUNS
+
+@pytest.mark.parametrize("part", ["pinsig/report.json", "integrator1/report.json", "pinsig/spec/values.csv",
+                                  "integrator1/spec/table.md"])
+def test_missing_part_fails(root, part):
+    (root / "build" / "signoff" / part).unlink()
+    with pytest.raises(DatasheetError, match="no "):
+        datasheet.collect(root)
+
+
+def test_missing_part_writes_nothing(root, monkeypatch):
+    (root / "build" / "signoff" / "integrator1" / "report.json").unlink()
+    out = root / "doc" / "datasheet.md"
+    monkeypatch.setattr(sys, "argv", ["datasheet.py", "--root", str(root), "--out", str(out)])
+    assert datasheet.main() == 1
+    assert not out.exists()
+
+
+def test_report_without_spec_fails(root):
+    path = root / "build" / "signoff" / "pinsig" / "report.json"
+    path.write_text(path.read_text().replace('"spec"', '"spec_left_out"'))
+    with pytest.raises(DatasheetError, match="no spec check"):
+        datasheet.collect(root)
+
+
+def test_garbled_report_fails(root):
+    path = root / "build" / "signoff" / "pinsig" / "report.json"
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(DatasheetError, match="not readable"):
+        datasheet.collect(root)
+
+
+def test_table_without_a_row_fails(root):
+    path = root / "build" / "signoff" / "pinsig" / "spec" / "table.md"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if "Model SNDR stretch" not in line))
+    with pytest.raises(DatasheetError, match="has no row 'Model SNDR stretch goal'"):
+        datasheet.collect(root)
+
+
+def test_garbled_values_fail(root):
+    path = root / "build" / "signoff" / "pinsig" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace(",1.04,", ",1.O4,"))
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.collect(root)
+
+
+def test_missing_model_output_fails(root):
+    (root / "build" / "signoff" / "pinsig" / "spec" / "sndr" / "slow" / "model_output.txt").unlink()
+    with pytest.raises(DatasheetError, match="left no model_output.txt"):
+        datasheet.collect(root)
+
+
+def test_missing_raw_of_a_plot_fails(root):
+    (root / "build" / "signoff" / "pinsig" / "spec" / "wakeup" / "fast" / "wakeup.raw").unlink()
+    with pytest.raises(DatasheetError, match="lacks wakeup.raw"):
+        datasheet.collect(root)
+
+
+def test_edited_source_fails(root):
+    (root / "bench" / "sleep.sp").write_text("* sleep, edited after the run\n")
+    with pytest.raises(DatasheetError, match="bench/sleep.sp"):
+        datasheet.collect(root)
+
+
+def test_run_on_uncommitted_sources_is_said(tmp_path):
+    signoff_run.project(tmp_path)
+    (tmp_path / "bench" / "sleep.sp").write_text("* sleep, edited before the run\n")
+    signoff_run.run(tmp_path, "pinsig", {name: found for name, found in PINSIG.items() if name != "sndr"})
+    signoff_run.run(tmp_path, "integrator1", INTEGRATOR1)
+    assert datasheet.collect(tmp_path)["configs"][0]["commit"].endswith("with uncommitted changes to bench/sleep.sp")
