@@ -12,6 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
+from rawfile import RawError
+from transfers import MeasureError
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("pinsig", "integrator1")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -193,11 +196,25 @@ def noise_figures(run):
     """fit_noise_* figures that the fit printed in each sndr run, by run folder."""
     found = {}
     for folder in sorted((run["folder"] / "spec" / "sndr").glob("*")):
-        log = folder / "run.log"
-        if log.is_file():
-            pairs = re.findall(r"^(fit_noise_\w+)\s*=\s*(\S+)", log.read_text(), re.M)
-            if pairs:
-                found[folder.name] = {name: float(value) for name, value in pairs}
+        text = "".join(log.read_text() for log in (folder / "run.log", folder / "post.log") if log.is_file())
+        pairs = re.findall(r"^(fit_noise_\w+)\s*=\s*(\S+)", text, re.M)
+        if pairs:
+            found[folder.name] = {name: float(value) for name, value in pairs}
+    return found
+
+
+def model_parameters(rows, run):
+    """The fitted parameters that each sndr run left in its params.svh, by the value's place."""
+    row = next((row for row in rows if row["name"] == "sndr"), None)
+    found = {}
+    for value in row["values"] if row else []:
+        path = run_folder(run, "sndr", value["where"]) / "params.svh"
+        if not path.is_file():
+            raise DatasheetError(f"the sndr run at {value['where']} left no {path.name}")
+        pairs = re.findall(r"localparam\s+real\s+(\w+)\s*=\s*([^;]+);", path.read_text())
+        if not pairs:
+            raise DatasheetError(f"{path} holds no real parameter")
+        found[value["where"]] = {name: float(number) for name, number in pairs}
     return found
 
 
@@ -240,6 +257,7 @@ def collect(root):
     main = sheet["configs"][0]
     sheet["spectrum"] = spectrum_source(main["rows"], main["run"])
     sheet["noise"] = noise_figures(main["run"])
+    sheet["parameters"] = model_parameters(main["rows"], main["run"])
     sheet["linearity"] = corner_runs(main["rows"], main["run"], main["config"], "linearity", "int1_linearity",
                                      ["int1_linearity.raw", "int1_calibration.raw"])
     sheet["wakeup"] = corner_runs(main["rows"], main["run"], main["config"], "wakeup", "wakeup",
@@ -405,6 +423,14 @@ def render(sheet):
     else:
         lines += ["", "The sndr runs printed no fitted noise figures, so the detector noise estimate is absent from this run."]
 
+    if sheet["parameters"]:
+        places = list(sheet["parameters"])
+        names = list(dict.fromkeys(name for figures in sheet["parameters"].values() for name in figures))
+        lines += ["", "## Model parameters", "",
+                  "The parameters that the fit left in each sndr run folder, in units of the reference. Tag: model.", ""]
+        lines += table(["Parameter", *places], [[name, *(f"{sheet['parameters'][place].get(name, float('nan')):.6g}"
+                                                          for place in places)] for name in names])
+
     lines += ["", "## Not simulated", "",
               "- Noise on transistors, for the reason above.",
               "- The second integrator, the latch, the bias and the control on their layouts. Only the first integrator is drawn.",
@@ -425,7 +451,7 @@ def main():
     try:
         sheet = collect(args.root)
         draw(sheet, args.out.parent)
-    except DatasheetError as error:
+    except (DatasheetError, MeasureError, RawError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     args.out.write_text(render(sheet))

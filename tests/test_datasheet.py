@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -29,6 +30,7 @@ def root(tmp_path):
     for place, _ in PINSIG["sndr"]:
         (output / place).mkdir(parents=True, exist_ok=True)
         (output / place / "model_output.txt").write_text("0 0.0 1 0.0 0.0 0\n")
+        (output / place / "params.svh").write_text(f"localparam real A1 = 0.5;\nlocalparam real NOISE_DETECTOR1 = {len(place) * 1e-4};\n")
     return tmp_path
 
 
@@ -61,8 +63,7 @@ def test_schematic_run_is_tagged_schematic():
 def test_document_names_runs_and_figures(root):
     sheet = datasheet.collect(root)
     text = datasheet.render(sheet)
-    commit = signoff_run.subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
-                                        text=True).stdout.strip()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
     assert f"| signoff/pinsig.toml | OPEN | {commit} |" in text
     assert "| pinsig | linearity | slow | 1.04 | %FS | extracted |" in text
     assert "| integrator1 | charge_margin | fast | 2.1 | ns | extracted |" in text
@@ -70,6 +71,13 @@ def test_document_names_runs_and_figures(root):
     assert "corner of the lowest SNDR (slow)" in text
     assert "| tt | 0.00075 | 0.00045 |" in text
     assert "- sndr: not built" not in text
+    assert "| NOISE_DETECTOR1 | 0.0002 | 0.0004 | 0.0004 |" in text
+
+
+def test_missing_parameters_fail(root):
+    (root / "build" / "signoff" / "pinsig" / "spec" / "sndr" / "fast" / "params.svh").unlink()
+    with pytest.raises(DatasheetError, match="left no params.svh"):
+        datasheet.collect(root)
 
 
 def test_noise_absent_is_said(root):
@@ -104,6 +112,9 @@ def test_spectrum_corner_in_both_orders(tmp_path, order):
     output = tmp_path / "build" / "signoff" / "pinsig" / "spec" / "sndr" / "fast" / "model_output.txt"
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("0 0.0 1 0.0 0.0 0\n")
+    for place in ("tt", "slow", "fast"):
+        (output.parent.parent / place).mkdir(exist_ok=True)
+        (output.parent.parent / place / "params.svh").write_text("localparam real A1 = 0.5;\n")
     assert datasheet.collect(tmp_path)["spectrum"] == ("fast", output)
 
 
