@@ -20,7 +20,7 @@ CONFIGS = ("pinsig", "integrator1")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
-# Command benches whose figures come from no transistor netlist, by bench name.
+# TAGS OF COMMAND BENCHES
 LOGIC_TAGS = {"decimator": "RTL", "decimator_flow": "flow"}
 MODEL_BENCHES = ("sndr",)
 AGREEMENT_BENCHES = ("agreement",)
@@ -39,7 +39,7 @@ class DatasheetError(Exception):
 # CONFIGURATION
 
 def load_config(root, name):
-    """Rows, corners, benches and whether a cell is simulated from its layout, with includes merged."""
+    """Rows, corners and whether a cell is simulated from its layout, with includes merged."""
     path = root / "signoff" / f"{name}.toml"
     if not path.is_file():
         raise DatasheetError(f"no configuration {path}")
@@ -47,14 +47,13 @@ def load_config(root, name):
     include = parts[0].get("include", [])
     for other in [include] if isinstance(include, str) else include:
         parts.insert(0, tomllib.loads((root / other).read_text()))
-    rows, corners, benches, cells = [], [], {}, []
+    rows, corners, cells = [], [], []
     for part in parts:
         rows += part.get("spec", [])
         corners += part.get("corner", [])
-        benches |= {bench["name"]: bench for bench in part.get("bench", [])}
         cells += part.get("cell", []) + [part.get("library", {})]
     return dict(name=name, path=f"signoff/{name}.toml", rows=rows, corners={corner["name"]: corner for corner in corners},
-                benches=benches, drawn=any("layout" in cell for cell in cells))
+                drawn=any("layout" in cell for cell in cells))
 
 
 def tag(bench, netlist, drawn):
@@ -238,6 +237,8 @@ def corner_runs(rows, run, config, row_name, bench, files):
     found = []
     for value in row["values"]:
         corner = value["where"].split()[0]
+        if corner not in config["corners"]:
+            raise DatasheetError(f"{row_name} has a value at '{value['where']}', which is no corner of {config['path']}")
         folder = run_folder(run, bench, value["where"])
         if missing := [name for name in files if not (folder / name).is_file()]:
             raise DatasheetError(f"{folder} lacks {', '.join(missing)}")
@@ -289,9 +290,9 @@ def draw(sheet, folder):
         (folder / SPECTRUM_PNG).unlink(missing_ok=True)
 
     figure, axes = pyplot.subplots(figsize=(6, 3.2), dpi=100)
-    for (where, run, vdd), color in zip(sheet["linearity"], COLORS):
-        line = linearity.charge_line(transient(run / "int1_calibration.raw"), vdd)
-        x, d, step, _ = linearity.steps(transient(run / "int1_linearity.raw"), vdd, line)
+    for (where, source, vdd), color in zip(sheet["linearity"], COLORS):
+        line = linearity.charge_line(transient(source / "int1_calibration.raw"), vdd)
+        x, d, step, _ = linearity.steps(transient(source / "int1_linearity.raw"), vdd, line)
         deviation = linearity.deviations(x, d, step)
         for bit, marker in ((1, "o"), (-1, "x")):
             axes.plot(x[d == bit] / VREF, deviation[d == bit], marker, color=color, markersize=3,
@@ -307,9 +308,9 @@ def draw(sheet, folder):
     pyplot.close(figure)
 
     figure, axes = pyplot.subplots(figsize=(6, 3.2), dpi=100)
-    for where, run, vdd in sheet["wakeup"]:
-        line = linearity.charge_line(transient(run / "wakeup_calibration.raw"), vdd, prefix="xdut.")
-        ends, d, step, enabled = wakeup.steps(transient(run / "wakeup.raw"), vdd, line)
+    for where, source, vdd in sheet["wakeup"]:
+        line = linearity.charge_line(transient(source / "wakeup_calibration.raw"), vdd, prefix="xdut.")
+        ends, d, step, enabled = wakeup.steps(transient(source / "wakeup.raw"), vdd, line)
         axes.plot((ends - enabled) * 1e9, wakeup.deviations(ends, d, step), ".-", markersize=3, linewidth=0.4, label=where)
     for limit in (-1, 1):
         axes.axhline(limit, color="tab:red", linewidth=0.8, linestyle="--")

@@ -79,6 +79,7 @@ The project needs:
 - ngspice and xschem, with the SKY130 PDK under PDK_ROOT.
 - Magic, netgen and KLayout (with its Python module) for the layout.
 - Python 3 with numpy and pytest (installed into build/venv by .ci/run).
+- matplotlib for the plots of `make datasheet`. .ci/run does not install it, because CI draws no plot.
 - GNU make.
 
 ## Use
@@ -91,6 +92,7 @@ The project needs:
 | `make stimulus` | rewrites the committed PWL stimulus of the first-integrator benches |
 | `make layout` | draws integrator1 (build/layout/integrator1.gds), runs `signoff run signoff/integrator1.toml`, then int1_step and int1_linearity at typical on the extracted integrator1 |
 | `make layout-gds` | only draws the GDS; `make test` does this before sign-off |
+| `make datasheet` | writes doc/datasheet.md and its plots from the last `signoff run` of signoff/pinsig.toml and signoff/integrator1.toml, and fails if either report is missing or a tracked source has changed since |
 
 .ci/run installs what it needs and runs `make test` from a clean clone.
 
