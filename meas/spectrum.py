@@ -38,7 +38,7 @@ def read_model_output(path, cycles):
             if d not in (0, 1) or overload not in (0, 1) or not np.isfinite([x, u1, u2]).all():
                 raise MeasureError(f"{path}:{number}: a bit that is not 0 or 1, or a state that is not a number")
             rows.append((x, 2 * d - 1, u1, u2, overload))
-    if len(rows) < cycles:
+    if not rows or len(rows) < cycles:
         raise MeasureError(f"{path}: {len(rows)} cycles, {cycles} needed")
     x, d, u1, u2, overload = (np.array(column) for column in zip(*rows))
     output = dict(x=x, d=d.astype(int), u1=u1, u2=u2, overload=overload.astype(bool))

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -74,6 +75,22 @@ def test_model_output_measured(tmp_path):
     value, level = spectrum.measure(path)
     assert value == pytest.approx(64.5, abs=0.5)
     assert level == pytest.approx(-6.02, abs=0.01)
+
+
+def test_printed_figures(tmp_path):
+    path = tmp_path / "model_output.txt"
+    synthetic.model_output(path, synthetic.sine())
+    run = subprocess.run([sys.executable, str(Path(spectrum.__file__)), str(path)], capture_output=True, text=True, check=True)
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert float(printed["sndr_db"]) == pytest.approx(64.5, abs=0.5)
+    assert float(printed["input_dbfs"]) == pytest.approx(-6.02, abs=0.01)
+
+
+def test_empty_model_output_fails(tmp_path):
+    path = tmp_path / "model_output.txt"
+    path.write_text("")
+    with pytest.raises(MeasureError, match="0 cycles"):
+        spectrum.read_model_output(path, 1)
 
 
 def test_bits_from_the_wrong_edge_are_caught(tmp_path):
