@@ -80,7 +80,7 @@ layout: layout-gds netlists
 
 # DATASHEET
 # doc/datasheet.md and its plots from the last signoff run of each configuration. It fails when a report is
-# missing or a tracked source has changed since the run. The plots need matplotlib, which CI does not install.
+# missing or a source has changed since the run. The plots need matplotlib, which CI does not install.
 datasheet:
 	$(PYTHON) meas/datasheet.py
 

@@ -29,6 +29,7 @@ SPECTRUM_PNG = "datasheet_spectrum.png"
 LINEARITY_PNG = "datasheet_linearity.png"
 WAKEUP_PNG = "datasheet_wakeup.png"
 LAYOUT_PNG = "layout_integrator1.png"
+UNREAD = ("doc/", "tests/", ".ci/", "README.md", ".gitignore", "meas/datasheet.py")   # tracked, read by no run
 COLORS = ["tab:blue", "tab:orange", "tab:green", "tab:purple", "tab:brown", "tab:gray"]
 
 
@@ -173,17 +174,20 @@ def git(root, *words):
 
 
 def commit_of(root, run):
-    """The commit that made the run. The report lists the hash of every input, and each tracked one
-    must still match, or the figures would be credited to sources that did not make them. Build outputs
-    are skipped because Magic stamps the GDS with the time it was written."""
-    tracked = set(git(root, "ls-files").splitlines())
-    inputs = {os.path.normpath(path): digest for path, digest in run["report"]["inputs"].items()}
-    inputs = {path: digest for path, digest in inputs.items() if path in tracked}
+    """The commit that made the run. Every input that the report lists by hash must still match, and no
+    other tracked file that a run reads may be newer than the report, or the figures would be credited to
+    sources that did not make them. The GDS is left out because Magic stamps it with the time it was written."""
+    tracked = git(root, "ls-files").splitlines()
+    inputs = {os.path.normpath(path): digest for path, digest in run["report"]["inputs"].items()
+              if not path.endswith(".gds")}
     changed = [path for path, digest in sorted(inputs.items())
                if not (root / path).is_file() or hashlib.sha256((root / path).read_bytes()).hexdigest() != digest]
+    written = run["date"].timestamp()
+    changed += [path for path in tracked if path not in inputs and not path.startswith(UNREAD)
+                and (not (root / path).is_file() or (root / path).stat().st_mtime > written)]
     if changed:
-        raise DatasheetError(f"{len(changed)} sources differ from the {run['name']} run ({', '.join(changed[:5])}): "
-                             "rerun signoff run before the datasheet")
+        raise DatasheetError(f"{len(changed)} sources differ from the {run['name']} run or are newer than its report "
+                             f"({', '.join(changed[:5])}): rerun signoff run before the datasheet")
     commit = git(root, "rev-parse", "--short", "HEAD").strip()
     edited = [line[3:] for line in git(root, "status", "--porcelain", "--", *inputs).splitlines()] if inputs else []
     return commit + (f" with uncommitted changes to {', '.join(edited)}" if edited else "")

@@ -1,5 +1,7 @@
+import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -176,10 +178,24 @@ def test_missing_raw_of_a_plot_fails(root):
         datasheet.collect(root)
 
 
-def test_edited_source_fails(root):
-    (root / "bench" / "sleep.sp").write_text("* sleep, edited after the run\n")
-    with pytest.raises(DatasheetError, match="bench/sleep.sp"):
+@pytest.mark.parametrize("path", ["bench/sleep.sp", "build/xschem/zcd.spice"])
+def test_edited_input_fails(root, path):
+    (root / path).write_text("* edited after the run\n")
+    with pytest.raises(DatasheetError, match=path):
         datasheet.collect(root)
+
+
+def test_newer_source_fails(root):
+    config = root / "signoff" / "pinsig.toml"
+    os.utime(config, (time.time() + 60,) * 2)
+    with pytest.raises(DatasheetError, match="signoff/pinsig.toml"):
+        datasheet.collect(root)
+
+
+def test_newer_document_passes(root):
+    picture = root / "doc" / "layout_integrator1.png"
+    os.utime(picture, (time.time() + 60,) * 2)
+    datasheet.collect(root)
 
 
 def test_run_on_uncommitted_sources_is_said(tmp_path):

@@ -15,6 +15,9 @@ def project(root):
     shutil.copytree(PROJECT / "signoff", root / "signoff")
     (root / "bench").mkdir()
     (root / "bench" / "sleep.sp").write_text("* sleep\n")
+    (root / "build" / "xschem").mkdir(parents=True)
+    (root / "build" / "xschem" / "zcd.spice").write_text(".subckt zcd\n.ends\n")
+    (root / ".gitignore").write_text("build/\n")
     (root / "doc").mkdir()
     shutil.copy(PROJECT / "doc" / "layout_integrator1.png", root / "doc")
     for words in (["init", "-q"], ["add", "."], ["-c", "user.name=bench", "-c", "user.email=bench@localhost",
@@ -59,8 +62,9 @@ def run(root, config, values, noise=None):
         run_folder = folder / "spec" / "sndr" / place
         run_folder.mkdir(parents=True, exist_ok=True)
         (run_folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in figures.items()))
-    inputs = {"bench/sleep.sp": hashlib.sha256((root / "bench" / "sleep.sp").read_bytes()).hexdigest(),
-              "build/layout/integrator1.gds": "0" * 64}
+    inputs = {path: hashlib.sha256((root / path).read_bytes()).hexdigest()
+              for path in ("bench/sleep.sp", "bench/../build/xschem/zcd.spice")}
+    inputs["build/layout/integrator1.gds"] = "0" * 64
     report = {"verdict": "OPEN", "figures": {"integrator1.area_um2": 6109.5} if config == "integrator1" else {},
               "checks": {"spec": {"status": "fail", "items": items, "figures": {}, "notes": []},
                          "lvs": {"status": "pass", "items": [{"name": "integrator1", "status": "pass", "text": "match"}],
