@@ -18,11 +18,14 @@ def transistor_estimate(path, vdd, cycles=CYCLES):
     return modulator.estimate(found["u1"], found["d"], found["u1_start"], cycles)
 
 
-def model_estimate(path, cycles=CYCLES):
-    """The same estimate from the model's output file. The model starts from reset, so u1[0] is zero."""
+def model_estimate(path, cycles=CYCLES, xin=None):
+    """The same estimate from the model's output file. The model starts from reset, so u1[0] is zero.
+    xin, if given, is the DC input that the model must have run at."""
     output = read_model_output(path, cycles)
     if np.ptp(output["x"][:cycles]) > 1e-6:
         raise MeasureError(f"{path}: the model input is not a DC level")
+    if xin is not None and abs(output["x"][0] - xin) > 1e-6:
+        raise MeasureError(f"{path}: the model ran at x = {output['x'][0]:g}, not at {xin:g}")
     if output["overload"][:cycles].any():
         raise MeasureError(f"{path}: an overload reset in the first {cycles} cycles breaks the estimate")
     return modulator.estimate(output["u1"], output["d"], 0.0, cycles)
@@ -34,11 +37,12 @@ def main():
     parser.add_argument("model", help="model output file of the same input")
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--xin", type=float, default=os.environ.get("SIGNOFF_XIN"))
     args = parser.parse_args()
     if args.vdd is None:
         parser.error("no --vdd and no SIGNOFF_VDD")
     transistors = transistor_estimate(args.raw, args.vdd, args.cycles)
-    model = model_estimate(args.model, args.cycles)
+    model = model_estimate(args.model, args.cycles, args.xin)
     print(f"transistor_estimate = {transistors:.6f}")
     print(f"model_estimate = {model:.6f}")
     print(f"estimate_error = {abs(model - transistors):.6f}")

@@ -34,7 +34,7 @@ def test_estimate_error_of_unequal_sides(tmp_path):
     synthetic.modulator_record(raw, 0.4, cycles=CYCLES)
     synthetic.model_output(output, np.full(CYCLES, 0.43))
     run = subprocess.run([sys.executable, str(MEAS / "agreement.py"), str(raw), str(output)], capture_output=True,
-                         text=True, env=os.environ | {"SIGNOFF_VDD": str(synthetic.VDD)}, check=True)
+                         text=True, env=os.environ | {"SIGNOFF_VDD": str(synthetic.VDD), "SIGNOFF_XIN": "0.43"}, check=True)
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert float(printed["transistor_estimate"]) == pytest.approx(0.4, abs=1e-5)
     assert float(printed["model_estimate"]) == pytest.approx(0.43, abs=1e-5)
@@ -93,6 +93,14 @@ def test_model_input_that_moves_fails(tmp_path):
     synthetic.model_output(output, np.linspace(0.3, 0.4, CYCLES))
     with pytest.raises(MeasureError, match="not a DC level"):
         agreement.model_estimate(output)
+
+
+def test_model_at_another_input_fails(tmp_path):
+    output = tmp_path / "model_output.txt"
+    synthetic.model_output(output, np.full(CYCLES, 0.4))
+    assert agreement.model_estimate(output, xin=0.4) == pytest.approx(0.4, abs=1e-6)
+    with pytest.raises(MeasureError, match="not at -0.4"):
+        agreement.model_estimate(output, xin=-0.4)
 
 
 def test_overload_in_the_window_fails(tmp_path):
