@@ -8,7 +8,7 @@ CONFIG := signoff/pinsig.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds decimator decimator-flow test clean
+.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds decimator decimator-flow test datasheet clean
 
 all: netlists
 
@@ -85,6 +85,12 @@ decimator:
 
 decimator-flow:
 	flow/decimator_flow.sh
+
+# DATASHEET
+# doc/datasheet.md and its plots from the last signoff run of each configuration. It fails when a report is
+# missing or a source has changed since the run. The plots need matplotlib, which CI does not install.
+datasheet:
+	$(PYTHON) meas/datasheet.py
 
 # TESTS AND SIGN-OFF
 test: netlists layout-gds

@@ -80,6 +80,7 @@ The project needs:
 - ngspice and xschem, with the SKY130 PDK under PDK_ROOT.
 - Magic, netgen and KLayout (with its Python module) for the layout.
 - Python 3 with numpy and pytest (installed into build/venv by .ci/run).
+- matplotlib for the plots of `make datasheet`. .ci/run does not install it, because CI draws no plot.
 - GNU make.
 - Icarus Verilog for the decimator testbench, and Yosys, OpenROAD and the OpenROAD flow scripts (FLOW_HOME, /opt/orfs/flow by default) for its flow.
 
@@ -95,6 +96,7 @@ The project needs:
 | `make layout-gds` | only draws the GDS; `make test` does this before sign-off |
 | `make decimator` | compiles and runs the decimator's self-checking testbench in Icarus |
 | `make decimator-flow` | runs the decimator through the stock OpenROAD flow and prints its routing violations and slack |
+| `make datasheet` | writes doc/datasheet.md and its plots from the last `signoff run` of signoff/pinsig.toml and signoff/integrator1.toml, and fails if either report is missing or a tracked source has changed since |
 
 .ci/run installs what it needs and runs `make test` from a clean clone.
 
