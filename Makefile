@@ -8,7 +8,7 @@ CONFIG := signoff/pinsig.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds model test clean
+.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds model decimator decimator-flow test datasheet clean
 
 all: netlists
 
@@ -91,6 +91,20 @@ model: netlists build/layout/integrator1.gds
 
 build/layout/integrator1.gds: layout/integrator1.tcl layout/draw.tcl
 	$(MAKE) layout-gds
+
+# DECIMATOR
+# The self-checking testbench in Icarus, and the stock OpenROAD flow with its slack and violation figures.
+decimator:
+	bench/decimator.sh
+
+decimator-flow:
+	flow/decimator_flow.sh
+
+# DATASHEET
+# doc/datasheet.md and its plots from the last signoff run of each configuration. It fails when a report is
+# missing or a source has changed since the run. The plots need matplotlib, which CI does not install.
+datasheet:
+	$(PYTHON) meas/datasheet.py
 
 # TESTS AND SIGN-OFF
 test: netlists layout-gds

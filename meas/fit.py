@@ -7,12 +7,12 @@ params.svh there.
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+import deck
 import linearity
 import stimulus
 from modulator import record_transfers
@@ -27,7 +27,6 @@ BOLTZMANN = 1.380649e-23
 CS1 = 250e-15
 CS2 = 125e-15
 ITERATIONS = 6
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 
 class FitError(Exception):
@@ -36,56 +35,13 @@ class FitError(Exception):
 
 # DECKS
 
-def subckt_names(text):
-    return {line.split()[1].lower() for line in text.splitlines() if line.lower().startswith(".subckt ")}
-
-
-def expand(path, replaced, seen=()):
-    """The deck's lines with every .include inlined, and without the subcircuits that the corner's
-    netlist replaces. Paths are taken relative to the file that includes them."""
-    path = Path(path).resolve()
-    if path in seen:
-        raise FitError(f"{path} includes itself")
-    lines, skipping = [], False
-    for line in path.read_text().splitlines():
-        lowered = line.strip().lower()
-        if lowered.startswith(".include"):
-            name = line.split(None, 1)[1].strip().strip("\"'")
-            lines += expand(path.parent / name, replaced, (*seen, path))
-            continue
-        if lowered.startswith(".subckt ") and lowered.split()[1] in replaced:
-            skipping = True
-        if not skipping:
-            lines.append(line)
-        if skipping and lowered.startswith(".ends"):
-            skipping = False
-    return lines
-
-
-def write_deck(source, folder, header, netlist, name):
-    """source at the corner: its title line, the corner's header and netlist, then its own lines."""
-    netlist_text = Path(netlist).read_text()
-    body = expand(source, subckt_names(netlist_text))
-    text = "\n".join([body[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", *body[1:]])
-    target = Path(folder) / name
-    target.write_text(text + "\n")
-    return target
-
-
-def simulate(deck, folder):
-    """Runs ngspice on deck in folder. Returns the CPU seconds of the child; fails on any error line."""
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    log = folder / (Path(deck).stem + ".log")
+def simulate(source, folder, name):
+    """Composes source at the command bench's corner and runs it in folder as NAME.sp. Returns the CPU
+    seconds of ngspice and its log; any simulator error raises DeckError."""
     before = os.times()
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    log = deck.run(source, folder, name)
     after = os.times()
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if re.search(r"\berror\b|fatal|aborted|timestep too small", line, re.I)]
-    if result.returncode or bad:
-        raise FitError(f"ngspice failed on {deck} (exit {result.returncode}): {bad[:3]}, see {log}")
-    return (after.children_user - before.children_user) + (after.children_system - before.children_system), text
+    return (after.children_user - before.children_user) + (after.children_system - before.children_system), log
 
 
 # RECORDS
@@ -275,30 +231,22 @@ def fit_record(plot, vdd, runs=stimulus.MODEL_RUNS):
     return params, {"residual1": residual1, "residual2": residual2, **spans}
 
 
-def characterise(folder, header=None, netlist=None, vdd=None, temperature=None):
-    """Simulates the block decks at the corner of header and netlist (by default the command bench's own)
-    in folder and returns (parameters, figures). Fails on any simulator error or unreadable record."""
+def characterise(folder, vdd=None, temperature=None):
+    """Simulates the block decks at the command bench's corner in folder and returns (parameters, figures).
+    Fails on any simulator error or unreadable record."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    header = header or os.environ["SIGNOFF_HEADER"]
-    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
     vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
     temperature = float(temperature if temperature is not None else os.environ["SIGNOFF_TEMP"])
 
-    cpu = 0.0
-    steps = write_deck(STEPS_DECK, folder, header, netlist, "model_steps.sp")
-    seconds, _ = simulate(steps, folder)
-    cpu += seconds
-    noise = write_deck(NOISE_DECK, folder, header, netlist, "zcd_noise.sp")
-    seconds, log = simulate(noise, folder)
-    cpu += seconds
+    steps_cpu, _ = simulate(STEPS_DECK, folder, "model_steps")
+    noise_cpu, log = simulate(NOISE_DECK, folder, "zcd_noise")
 
     params = ideal_parameters()
     fitted, figures = fit_record(transient(folder / "model_steps.raw"), vdd)
     params.update(fitted)
     noise_params, noise_printed = noise_figures(log, temperature)
     params.update(noise_params)
-    figures.update(noise_printed, cpu_s=cpu)
+    figures.update(noise_printed, cpu_s=steps_cpu + noise_cpu)
     return params, figures
 
 

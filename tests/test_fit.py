@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "meas"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import deck  # noqa: E402
 import fit  # noqa: E402
 from cases import model_steps, synthetic  # noqa: E402
 from rawfile import RawError  # noqa: E402
@@ -95,28 +96,15 @@ def test_noise_log_missing_or_garbled_fails(log):
         fit.noise_figures(log, 27.0)
 
 
-# DECKS
-
-def test_expand_drops_replaced_cells(tmp_path):
-    (tmp_path / "inner.inc").write_text(".subckt keep a b\nr1 a b 1k\n.ends\n.subckt gone a b\nr1 a b 2k\n.ends\n")
-    (tmp_path / "deck.sp").write_text("title\n.include inner.inc\nx1 n1 0 keep\n.end\n")
-    lines = fit.expand(tmp_path / "deck.sp", {"gone"})
-    assert ".subckt keep a b" in lines
-    assert not any("gone" in line for line in lines)
-    assert lines[0] == "title"
-
-
 # CHARACTERISATION
 
 def fake_run(tmp_path, monkeypatch, raw):
-    def simulate(deck, folder):
-        if Path(deck).name == "model_steps.sp" and raw:
+    def simulate(source, folder, name):
+        if name == "model_steps" and raw:
             raw(Path(folder) / "model_steps.raw")
         return 1.0, LOG
     monkeypatch.setattr(fit, "simulate", simulate)
-    (tmp_path / "header.spice").write_text("* corner\n")
-    (tmp_path / "cells.spice").write_text(".subckt integrator1 a\n.ends\n")
-    return fit.characterise(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, 27.0)
+    return fit.characterise(tmp_path, 1.8, 27.0)
 
 
 def test_missing_record_fails(tmp_path, monkeypatch):
@@ -140,7 +128,11 @@ def test_simulator_error_fails(tmp_path, monkeypatch, script):
     tools.mkdir()
     (tools / "ngspice").write_text(f"#!/bin/sh\n{script}\n")
     (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{Path('/usr/bin')}:{Path('/bin')}")
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    (tmp_path / "header.spice").write_text("* corner\n")
+    (tmp_path / "cells.spice").write_text(".subckt integrator1 a\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     (tmp_path / "deck.sp").write_text("title\n.end\n")
-    with pytest.raises(fit.FitError):
-        fit.simulate(tmp_path / "deck.sp", tmp_path)
+    with pytest.raises(deck.DeckError):
+        fit.simulate(tmp_path / "deck.sp", tmp_path / "run", "deck")
