@@ -12,7 +12,7 @@ The crossing error is a polynomial in the ideal new state t, kept apart from the
 
 ## Characterisation
 
-The parameters of one corner come from two block decks that meas/fit.py writes and runs in the run folder, with the corner's models and netlists. `make model CORNER=tt` runs it through the `model` command bench of signoff/pinsig.toml and copies the result to build/model/tt/params.svh. The sndr and agreement benches call the same `characterise()` and `write_params()` in their own runs.
+The parameters of one corner come from two block decks that meas/fit.py composes with the corner's models and netlists (meas/deck.py) and runs in the run folder. `make model CORNER=tt` runs it through the `model` command bench of signoff/pinsig.toml and copies the result to build/model/tt/params.svh. The sndr and agreement benches call the same `characterise()` and `write_params()` in their own runs.
 
 - bench/model_steps.sp is the first-integrator bench core (extracted integrator1, ctrl, bias, and integrator2 as its load) with a 41-cycle stimulus from meas/stimulus.py. Two 12-cycle runs from reset take u1 from -1.24 to +1.12 and u2 from -1.0 to +0.5 at typical. Their inputs and bits come from a seeded search that keeps the ideal states in range and maximises the spread of the fit's terms. Two more groups from reset then drive four transfers up (x = 1, d = -1) and four down (x = -1, d = +1), which push both outputs out of range.
 - Held states are read exactly as the modulator bench reads them (meas/modulator.py), on a fixed charge line with Cp/Cf = 0.09. The agreement bench compares against those readings.
@@ -25,7 +25,7 @@ The fit prints every parameter as fit_NAME and the int1_linearity figures of the
 
 ## Fitted values
 
-From `make model CORNER=tt`, `CORNER=slow` and `CORNER=fast` on commit a14680f (extracted integrator1, schematic integrator2, ctrl and bias, default reltol):
+From `make model CORNER=tt`, `CORNER=slow` and `CORNER=fast` on commit a14680f (extracted integrator1, schematic integrator2, ctrl and bias, default reltol). The typical run repeated on commit d57fe28 gave the same values to the last printed digit.
 
 | Parameter | Ideal | tt | slow | fast |
 |---|---|---|---|---|
@@ -67,9 +67,18 @@ U1_LOW is where the preset leaves u1, near ground. U1_HIGH is the highest output
 
 ## Accuracy
 
-`signoff sim signoff/pinsig.toml int1_linearity --corner tt` on commit 6951d5d (the same circuit) gave an offset of -5.90 mV, a gain error of -0.59 % and an INL of 0.61 %FS, with a calibrated Cp/Cf1 of 0.140. The fitted INT1 gives -4.68 mV, -0.42 % and 0.70 %FS on the same groups. The 1.2 mV between the offsets is 0.003 FS referred to the input, against the 0.02 FS of the agreement row. The charge line explains 0.4 mV of it: read with Cp/Cf = 0.14 instead of 0.09, the same steps record gives -5.05 mV.
+`signoff sim signoff/pinsig.toml int1_linearity` on commit 6951d5d (the same circuit) and the fitted INT1 on the same input groups compare as follows:
 
-Fitted to the 93 steps of that int1_linearity record (read on the 0.09 line), the INT1 terms come out within two standard errors of the model fit (A1 0.50378, OFF1 -0.00458, CROSS1 -0.00666, -0.00180, 0.00222, SAMPLE1 0.00084, -0.00567). With those INT1 terms and the rest of the typical set, the model gives 62.1 dB for the sine below instead of 61.3 dB, and DC estimates within 0.002 FS of those in the table.
+| Figure | tt, bench | tt, fit | slow, bench | slow, fit |
+|---|---|---|---|---|
+| offset_mv | -5.90 | -4.68 | -10.66 | -8.71 |
+| gain_error_pct | -0.59 | -0.42 | -0.62 | -0.58 |
+| inl_pct (%FS) | 0.61 | 0.70 | 1.04 | 0.57 |
+| calibrated Cp/Cf1 | 0.140 | 0.09 (fixed) | 0.126 | 0.09 (fixed) |
+
+The offsets differ by 1.2 mV at typical and 2.0 mV at slow, which is 0.003 FS and 0.005 FS referred to the input, against the 0.02 FS of the agreement row. The charge line explains 0.4 mV and 0.3 mV of it: read with the calibrated ratio instead of 0.09, the same steps records give -5.05 mV and -9.04 mV. The rest is of the order of the scatter of OFF1 and the polynomial terms (below), which the straight-line fit over the bench's wider groups of steps weighs differently.
+
+Fitted to the 93 steps of the typical int1_linearity record (read on the 0.09 line), the INT1 terms come out within two standard errors of the model fit (A1 0.50378, OFF1 -0.00458, CROSS1 -0.00666, -0.00180, 0.00222, SAMPLE1 0.00084, -0.00567). With those INT1 terms and the rest of the typical set, the model gives 62.1 dB for the sine below instead of 61.3 dB, and DC estimates within 0.002 FS of those in the table.
 
 We ran the steps deck of the same commit once more at typical and at slow with reltol=1e-4 (209 s and 192 s of CPU, not the CI setting), with the corner's header and netlist from the make model run:
 
