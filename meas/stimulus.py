@@ -1,6 +1,7 @@
 """Writes the input, DAC-bit and reset waveforms of the first-integrator benches (bench/*.stim)."""
 
 import sys
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -89,6 +90,7 @@ def spread(runs):
     return score
 
 
+@lru_cache(maxsize=None)
 def model_groups(steps=MODEL_STEPS, runs=MODEL_RUNS, seed=MODEL_SEED, trials=MODEL_TRIALS):
     """Loop runs from reset, steps cycles in all, whose inputs and bits come from a seeded search that keeps
     both states in range and spreads them, then the overload groups: four transfers up and four down. The bits
