@@ -107,6 +107,24 @@ model/tb_model.sv with these parameters, 200 cycles from reset at DC and 2^16 cy
 
 No run overloads. The slow and fast sets miss the 60 dB of the SNDR row, mostly through the SAMPLE1 terms (note model-sndr-corners).
 
+## Against the whole modulator
+
+The agreement row compares the input estimate mean(d) + (u1[N] - u1[0])/(a1 N), N = 200, of the model and of the whole modulator on transistors. Its bench is not in the configuration yet, so we ran its transistor deck (bench/agreement.sp) by hand through meas/deck.py, on the commit of the make model runs above, with each corner's header and netlist from those runs plus the latch schematic, and read both sides with meas/agreement.py. The model side is model/tb_model.sv through meas/model_run.py with that corner's params.svh and seed 1.
+
+| Corner | x | Transistors | Model | Error (FS) |
+|---|---|---|---|---|
+| tt | -0.8 | -0.80914 | -0.80461 | 0.0045 |
+| tt | -0.4 | -0.41265 | -0.40923 | 0.0034 |
+| tt | 0 | -0.01516 | -0.01120 | 0.0040 |
+| tt | +0.4 | 0.38053 | 0.38645 | 0.0059 |
+| tt | +0.8 | 0.77706 | 0.78101 | 0.0040 |
+| slow | -0.8 | -0.81618 | -0.81779 | 0.0016 |
+| slow | 0 | -0.01988 | -0.01963 | 0.0003 |
+| slow | +0.8 | 0.77659 | 0.77053 | 0.0061 |
+| fast | 0 | -0.00809 | -0.00083 | 0.0073 |
+
+Every error is below 0.0075 FS, under two fifths of the 0.02 FS of the row. The transistor runs took 426 to 498 s of CPU each.
+
 ## Not simulated
 
 - The latch is not in the steps deck, so LATCH_OFFSET stays at zero.
