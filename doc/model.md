@@ -109,7 +109,7 @@ No run overloads. The slow and fast sets miss the 60 dB of the SNDR row, mostly 
 
 ## Against the whole modulator
 
-The agreement row compares the input estimate mean(d) + (u1[N] - u1[0])/(a1 N), N = 200, of the model and of the whole modulator on transistors. Its bench is not in the configuration yet, so we ran its transistor deck (bench/agreement.sp) by hand through meas/deck.py, on the commit of the make model runs above, with each corner's header and netlist from those runs plus the latch schematic, and read both sides with meas/agreement.py. The model side is model/tb_model.sv through meas/model_run.py with that corner's params.svh and seed 1.
+The agreement row compares the input estimate mean(d) + (u1[N] - u1[0])/(a1 N), N = 200, of the model and of the whole modulator on transistors. Its bench is not in the configuration yet, so we ran its transistor deck (bench/agreement.sp) by hand through meas/deck.py, on commit 4688868, with each corner's header and netlist from the make model runs above plus the latch schematic, and read both sides with meas/agreement.py. The model side is model/tb_model.sv through meas/model_run.py with that corner's params.svh and seed 1.
 
 | Corner | x | Transistors | Model | Error (FS) |
 |---|---|---|---|---|
