@@ -61,7 +61,9 @@ From `make model CORNER=tt`, `CORNER=slow` and `CORNER=fast` on commit a14680f (
 | fit_inl_pct (%FS) | 0.70 | 0.57 | 1.03 |
 | fit_offset_mv | -4.68 | -8.71 | -0.11 |
 | fit_gain_error_pct | -0.42 | -0.58 | -0.15 |
-| CPU time of the characterisation (s) | 113 | 117 | 104 |
+| CPU time of the characterisation (s) | 113 to 118 | 117 to 135 | 104 to 122 |
+
+The CPU time is that of ngspice with one thread, from two runs of each corner on a shared machine. About 16 s of each deck goes to reading the kit's models and the netlists.
 
 U1_LOW is where the preset leaves u1, near ground. U1_HIGH is the highest output that the four up transfers reach (1.65 V at typical, the supply at fast), well above the 1.25 of the budget. u2 gets only three transfers in each group and is still moving after the last one, so U2_LOW and U2_HIGH are lower bounds on where u2 clips.
 
