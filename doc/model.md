@@ -12,7 +12,7 @@ The crossing error is a polynomial in the ideal new state t, kept apart from the
 
 ## Characterisation
 
-The parameters of one corner come from two block decks that meas/fit.py composes with the corner's models and netlists (meas/deck.py) and runs in the run folder. `make model CORNER=tt` runs it through the `model` command bench of signoff/pinsig.toml and copies the result to build/model/tt/params.svh. The sndr and agreement benches call the same `characterise()` and `write_params()` in their own runs.
+The parameters of one corner come from two block decks that meas/fit.py composes with the corner's models and netlists (meas/deck.py) and runs in the run folder. `make model CORNER=tt` runs it through the `model` command bench of signoff/pinsig.toml and copies the result to build/model/tt/params.svh. The sndr and agreement command benches are to call the same `characterise()` and `write_params()` in their own runs, and print `report()`.
 
 - bench/model_steps.sp is the first-integrator bench core (extracted integrator1, ctrl, bias, and integrator2 as its load) with a 41-cycle stimulus from meas/stimulus.py. Two 12-cycle runs from reset take u1 from -1.24 to +1.12 and u2 from -1.0 to +0.5 at typical. Their inputs and bits come from a seeded search that keeps the ideal states in range and maximises the spread of the fit's terms. Two more groups from reset then drive four transfers up (x = 1, d = -1) and four down (x = -1, d = +1), which push both outputs out of range.
 - Held states are read exactly as the modulator bench reads them (meas/modulator.py), on a fixed charge line with Cp/Cf = 0.09. The agreement bench compares against those readings.
