@@ -8,7 +8,7 @@ CONFIG := signoff/pinsig.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds model decimator decimator-flow test datasheet clean
+.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds model overload-model decimator decimator-flow test datasheet clean
 
 all: netlists
 
@@ -61,6 +61,13 @@ crossings: netlists
 overload: netlists
 	status=0; for corner in slow fast; do \
 	    echo "== overload $$corner"; $(RUN_CORNER) bench/overload.sp $$corner --out build/overload/$$corner --post meas/overload.py || status=1; \
+	done; exit $$status
+
+# The same input sequence through the model fitted at each corner.
+overload-model:
+	status=0; for corner in slow fast; do \
+	    $(MAKE) model CORNER=$$corner || status=1; \
+	    echo "== overload, model $$corner"; $(PYTHON) bench/overload_model.py build/model/$$corner --out build/overload/model_$$corner || status=1; \
 	done; exit $$status
 
 # LAYOUT

@@ -89,9 +89,9 @@ def model_inputs(lead=20, burst=BURST, after=100):
 
 
 def model_figures(record, lead=20, burst=BURST):
-    """The same figures from a model record (columns d, u1 and overload per cycle, as model_run writes them).
+    """The same figures from a model record (as spectrum.read_model_output returns it, d as +1 or -1).
     A reset cycle of the model is one with overload set."""
-    d, u1, reset = 2.0 * record["d"] - 1.0, record["u1"], record["overload"].astype(int)
+    d, u1, reset = record["d"].astype(float), record["u1"], record["overload"].astype(int)
     high, low, back = lead, lead + burst, lead + 2 * burst
     rises = np.flatnonzero(np.diff(np.concatenate([[0], reset])) > 0)
     found = {"resets_high": int(np.count_nonzero((rises >= high) & (rises < low))),
