@@ -74,3 +74,50 @@ def test_truncated_raw_fails(tmp_path):
 def test_window_before_the_record_is_refused():
     with pytest.raises(MeasureError):
         overload.window_estimate([0.0] * 10, [1] * 10, 0)
+
+
+# MODEL SIDE
+
+def model_record(resets=(), stuck=0):
+    """An ideal loop on the overload inputs with u1 clipped at 1.25 units, both integrators held at zero in the
+    listed cycles and, with stuck, d held at +1 for that many cycles after the return."""
+    import numpy as np
+
+    x = np.array(overload.model_inputs())
+    back = 20 + 2 * overload.BURST
+    u1 = u2 = 0.0
+    d_out, u1_out, reset = [], [], []
+    for cycle, level in enumerate(x):
+        d = 1 if u2 >= 0 else -1
+        if back <= cycle < back + stuck:
+            d = 1
+        if cycle in resets:
+            u1 = u2 = 0.0
+        else:
+            u1 = min(max(u1 + 0.5 * (level - d), -1.25), 1.25)
+            u2 += 0.25 * u1 - 0.125 * d
+        d_out.append(d)
+        u1_out.append(u1)
+        reset.append(cycle in resets)
+    return {"x": x, "d": np.array(d_out), "u1": np.array(u1_out), "overload": np.array(reset)}
+
+
+def test_model_resets_counted_per_burst():
+    found = overload.model_figures(model_record(resets=(25, 33, 45, 46, 52)))
+    assert (found["resets_high"], found["resets_low"]) == (2, 2)
+    assert found["recovery_cycles"] < 10
+    assert found["estimate_after"] == pytest.approx(0.5, abs=0.02)
+
+
+def test_model_without_reset_reads_zero():
+    found = overload.model_figures(model_record())
+    assert (found["resets_high"], found["resets_low"]) == (0, 0)
+
+
+def test_model_stuck_after_return_is_late():
+    assert overload.model_figures(model_record(stuck=15))["recovery_cycles"] > 15
+
+
+def test_model_still_in_reset_after_return_fails():
+    with pytest.raises(MeasureError):
+        overload.model_figures(model_record(resets=(20 + 2 * overload.BURST + 8,)))
