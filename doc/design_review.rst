@@ -38,14 +38,14 @@ First review
      - The distortion line assumed a cubic bow
      - A quadratic bow at the locked 0.1% FS gives HD2 of -62 dBc and an SNDR below the row.
      - serious
-     - int1_linearity fits a line per DAC level and reports the full residual. The model that would carry the polynomial is not built.
-     - linearity (int1_linearity), pending; sndr, pending with the model
+     - int1_linearity fits a line per DAC level and reports the full residual. The model carries the fitted step error of each integrator as a cubic in its new output and the input-sampling error as a polynomial in x.
+     - linearity (int1_linearity), pending; sndr (model), pending at slow and fast
    * - 5
      - Stop errors referred two ways
      - A model fitted from steps read after the overshoot is 0.03 FS off.
      - serious
      - S switches Cs1's top plate onto Vx1, so Cs1 leaves at the crossing. int1_linearity, wakeup and modulator read u1 at the instants S1 opens.
-     - offset (int1_linearity, reported); agreement, pending with the model
+     - offset (int1_linearity, reported); agreement (model against the 200-cycle transistor run at five inputs)
    * - 6
      - Offset understated at the slow corner
      - A 0.6 ns stop at the slow corner gives 0.026 FS before detector offset.
@@ -69,13 +69,13 @@ First review
      - Charge kept through clipping took 133 to 1374 cycles to return.
      - moderate
      - int_ctrl flags a transfer that never resets or never crosses, and two flags in a row reset both integrators for one cycle.
-     - overload run, not built (pending key overload_run)
+     - overload run on transistors (make overload) and in the model (make overload-model), doc/overload.md
    * - 10
      - The planned model fault could not fail
      - A detector tail slip leaves SQNR at 63.9 to 65.0 dB.
      - moderate
-     - The fault is Cd2 drawn as half a unit. It needs the model, which is not built.
-     - fault_cd2_half_unit, pending
+     - The fault is Cd2 drawn as half a unit. The fit reads b2 from the transistors, so the slip reaches the model.
+     - the fault cd2_half_unit on the sndr row
 
 Second review
 -------------
@@ -100,14 +100,14 @@ Second review
      - The crossing error depends on u1, not on the input
      - A bench that starts every step from reset sees u1 = (x - d)/2 only, and reads the bow as a function of x.
      - moderate
-     - The linearity groups take every input from two starting states, and four more groups end at the edges of the u1 range. The model that must use u1 as its variable is not built.
-     - int1_linearity; the model part is pending with the model key
+     - The linearity groups take every input from two starting states, and four more groups end at the edges of the u1 range. The model's crossing error is a polynomial in the new u1, fitted apart from the input-sampling polynomial in x on loop runs that visit u1 from -1.24 to +1.12.
+     - int1_linearity; the model fit (doc/model.md)
    * - 13
      - Rows that need the extracted integrator are judged on its schematic
      - Layout wiring on Vx1 and u1 could take 0.5 ns of margin that the schematic does not show.
      - serious
-     - The drawn integrator1 and a configuration of kind analog holding charge_margin and linearity are not built.
-     - pending key integrator1_layout
+     - integrator1 is drawn (doc/layout.md), and every pinsig bench simulates its extracted netlist.
+     - signoff/integrator1.toml (DRC, LVS, charge_margin on the extracted cell)
 
 Found in simulation
 -------------------

@@ -34,3 +34,5 @@ We ran the modulator deck of the clean-clone run on commit c7fb4de again at typi
 | 0.8 | 0.0241 / 0.0235 | 0.0034 / 0.0033 | 1.766 / 1.763 | 170 s |
 
 For the 200-cycle agreement deck at x = 0.4 (typical, extracted integrator1 from the same netlists), the transistor estimate read 0.3798 without and 0.3808 with bypass, a move of 0.001 FS against the 0.02 FS agreement row, and the CPU time fell from 523 s to 390 s. The first-integrator benches (int1_step, int1_linearity, wakeup) keep their settings, because their figures sit close to their limits.
+
+A larger time step was tried on the agreement deck too: with `tran 0.5n` and bypass at the same input, the run took 300 s instead of 390 s, but the reader found only 39 of the 200 transfers, because the switch openings that mark each held reading fell between time points. The deck keeps the 0.1 ns step.
