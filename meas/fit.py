@@ -22,6 +22,7 @@ from transfers import SETTLE, VREF, crossings, sample, units, windows
 ROOT = Path(__file__).resolve().parent.parent
 IDEAL = ROOT / "model/ideal/params.svh"
 STEPS_DECK = ROOT / "bench/model_steps.sp"
+STEPS_STIMULUS = ROOT / "bench/model_steps.stim"
 NOISE_DECK = ROOT / "bench/zcd_noise.sp"
 BOLTZMANN = 1.380649e-23
 CS1 = 250e-15
@@ -110,25 +111,36 @@ def output_levels(plot, vdd, start, end):
 # FITS
 
 def solve(columns, target):
+    """Least squares with the standard error of each term, from the residual over the free steps."""
     design = np.column_stack(columns)
     if np.linalg.matrix_rank(design) < design.shape[1]:
         raise FitError(f"the steps can't separate the {design.shape[1]} terms of the fit")
     solution, *_ = np.linalg.lstsq(design, target, rcond=None)
-    return solution, target - design @ solution
+    residual = target - design @ solution
+    free = max(len(target) - design.shape[1], 1)
+    errors = np.sqrt(np.diag(np.linalg.inv(design.T @ design)) * (residual @ residual) / free)
+    return solution, residual, errors
 
 
 def fit_first(x, d, old, new, iterations=ITERATIONS):
     """new = t + OFF1 + CROSS1(t) with t = old + A1 (x + SAMPLE1(x) - d), as the model integrates.
-    t depends on the fit, so the linear problem is solved again with t from the last solution."""
+    t depends on the fit, so the linear problem is solved again with t from the last solution.
+    Returns the parameters, the rms residual and the standard error of each parameter."""
     x, d, old, new = (np.asarray(values, dtype=float) for values in (x, d, old, new))
     target = new
     for _ in range(iterations):
-        solution, residual = solve([x - d, x ** 2, x ** 3, np.ones_like(x), target, target ** 2, target ** 3], new - old)
+        solution, residual, errors = solve([x - d, x ** 2, x ** 3, np.ones_like(x), target, target ** 2, target ** 3],
+                                           new - old)
         gain, square, cube = solution[:3]
         target = old + gain * (x - d) + square * x ** 2 + cube * x ** 3
-    gain, square, cube, offset, *cross = solution
-    return {"A1": gain, "OFF1": offset, "CROSS1_C1": cross[0], "CROSS1_C2": cross[1], "CROSS1_C3": cross[2],
-            "SAMPLE1_C2": square / gain, "SAMPLE1_C3": cube / gain}, float(np.sqrt(np.mean(residual ** 2)))
+    names = ["A1", "SAMPLE1_C2", "SAMPLE1_C3", "OFF1", "CROSS1_C1", "CROSS1_C2", "CROSS1_C3"]
+    params, spread = dict(zip(names, solution)), dict(zip(names, errors))
+
+    # The fit solves for A1 times each sampling term.
+    for name in ("SAMPLE1_C2", "SAMPLE1_C3"):
+        params[name] /= gain
+        spread[name] /= abs(gain)
+    return params, float(np.sqrt(np.mean(residual ** 2))), spread
 
 
 def fit_second(u1, d, old, new, iterations=ITERATIONS):
@@ -136,11 +148,10 @@ def fit_second(u1, d, old, new, iterations=ITERATIONS):
     u1, d, old, new = (np.asarray(values, dtype=float) for values in (u1, d, old, new))
     target = new
     for _ in range(iterations):
-        solution, residual = solve([u1, -d, np.ones_like(u1), target, target ** 2, target ** 3], new - old)
+        solution, residual, errors = solve([u1, -d, np.ones_like(u1), target, target ** 2, target ** 3], new - old)
         target = old + solution[0] * u1 - solution[1] * d
-    gain, bit, offset, *cross = solution
-    return {"A2": gain, "B2": bit, "OFF2": offset, "CROSS2_C1": cross[0], "CROSS2_C2": cross[1],
-            "CROSS2_C3": cross[2]}, float(np.sqrt(np.mean(residual ** 2)))
+    names = ["A2", "B2", "OFF2", "CROSS2_C1", "CROSS2_C2", "CROSS2_C3"]
+    return dict(zip(names, solution)), float(np.sqrt(np.mean(residual ** 2))), dict(zip(names, errors))
 
 
 def first_step(params, old, x, d):
@@ -208,9 +219,18 @@ def ideal_parameters(path=IDEAL):
     return found
 
 
-def fit_record(plot, vdd, runs=stimulus.MODEL_RUNS):
-    """Every parameter that the steps record gives, with each integrator's rms residual. The record holds
-    runs loop segments, then one up and one down out of the range, then the closing reset."""
+def recorded_runs(path=STEPS_STIMULUS):
+    """The number of loop runs that the steps stimulus holds."""
+    match = re.search(r"^\.param stim_runs=(\d+)\s*$", Path(path).read_text(), re.MULTILINE)
+    if not match:
+        raise FitError(f"{path} gives no stim_runs")
+    return int(match[1])
+
+
+def fit_record(plot, vdd, runs):
+    """Every parameter that the steps record gives, with each integrator's rms residual and each parameter's
+    standard error. The record holds runs loop segments, then one up and one down out of the range, then the
+    closing reset."""
     parts = segments(plot, vdd)
     if len(parts) != runs + 3:
         raise FitError(f"the record has {len(parts)} stretches out of reset, {runs + 3} expected")
@@ -220,15 +240,16 @@ def fit_record(plot, vdd, runs=stimulus.MODEL_RUNS):
         for found, more in ((first, more1), (second, more2)):
             for key, values in more.items():
                 found[key] = np.concatenate([found.get(key, []), values])
-    params, residual1 = fit_first(**first)
-    more, residual2 = fit_second(**second)
+    params, residual1, errors = fit_first(**first)
+    more, residual2, more_errors = fit_second(**second)
     params.update(more)
+    errors.update(more_errors)
     (_, u1_high), (_, u2_high) = output_levels(plot, vdd, *parts[runs])
     (u1_low, _), (u2_low, _) = output_levels(plot, vdd, *parts[runs + 1])
     params.update(U1_LOW=u1_low, U1_HIGH=u1_high, U2_LOW=u2_low, U2_HIGH=u2_high)
     spans = {"u1_min": first["new"].min(), "u1_max": first["new"].max(), "u2_min": second["new"].min(),
              "u2_max": second["new"].max(), "steps1": len(first["new"]), "steps2": len(second["new"])}
-    return params, {"residual1": residual1, "residual2": residual2, **spans}
+    return params, {"residual1": residual1, "residual2": residual2, "errors": errors, "runs": runs, **spans}
 
 
 def characterise(folder, vdd=None, temperature=None):
@@ -238,15 +259,16 @@ def characterise(folder, vdd=None, temperature=None):
     vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
     temperature = float(temperature if temperature is not None else os.environ["SIGNOFF_TEMP"])
 
+    runs = recorded_runs()
     steps_cpu, _ = simulate(STEPS_DECK, folder, "model_steps")
     noise_cpu, log = simulate(NOISE_DECK, folder, "zcd_noise")
 
     params = ideal_parameters()
-    fitted, figures = fit_record(transient(folder / "model_steps.raw"), vdd)
+    fitted, figures = fit_record(transient(folder / "model_steps.raw"), vdd, runs)
     params.update(fitted)
     noise_params, noise_printed = noise_figures(log, temperature)
     params.update(noise_params)
-    figures.update(noise_printed, cpu_s=steps_cpu + noise_cpu)
+    figures.update(noise_printed, cpu_s=steps_cpu + noise_cpu, steps_cpu_s=steps_cpu)
     return params, figures
 
 
@@ -265,12 +287,14 @@ def write_params(params, path):
 def report(params, figures):
     """The fitted values and the fit's own figures as "name = number" lines, each name with a fit_ prefix."""
     lines = [f"fit_{name.lower()} = {params[name]:.6g}" for name in ideal_parameters()]
+    lines += [f"fit_se_{name.lower()} = {value:.6g}" for name, value in figures["errors"].items()]
     lines += [f"fit_{name} = {value:.4f}" for name, value in linearity_figures(params).items()]
     lines += [f"fit_residual1 = {figures['residual1']:.6f}", f"fit_residual2 = {figures['residual2']:.6f}",
               f"fit_u1_span = {figures['u1_max'] - figures['u1_min']:.4f}",
               f"fit_u2_span = {figures['u2_max'] - figures['u2_min']:.4f}",
               f"fit_detector1_uv = {figures['detector1_uv']:.2f}", f"fit_detector2_uv = {figures['detector2_uv']:.2f}",
-              f"fit_cpu_s = {figures['cpu_s']:.1f}",
+              f"fit_runs = {figures['runs']}", f"fit_steps1 = {figures['steps1']}",
+              f"fit_cpu_s = {figures['cpu_s']:.1f}", f"fit_steps_cpu_s = {figures['steps_cpu_s']:.1f}",
               "note: the detector noise is an estimate from .noise at the trip point, since ngspice has no periodic noise analysis"]
     return lines
 

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import deck  # noqa: E402
 import fit  # noqa: E402
+import stimulus  # noqa: E402
 from cases import model_steps, synthetic  # noqa: E402
 from rawfile import RawError  # noqa: E402
 
@@ -17,14 +18,14 @@ from rawfile import RawError  # noqa: E402
 # STEP FITS
 
 def test_first_integrator_parameters_recovered():
-    params, residual = fit.fit_first(**model_steps.first_table())
+    params, residual, _ = fit.fit_first(**model_steps.first_table())
     for name, value in model_steps.KNOWN_FIRST.items():
         assert params[name] == pytest.approx(value, abs=1e-6), name
     assert residual < 1e-9
 
 
 def test_second_integrator_parameters_recovered():
-    params, residual = fit.fit_second(**model_steps.second_table())
+    params, residual, _ = fit.fit_second(**model_steps.second_table())
     for name, value in model_steps.KNOWN_SECOND.items():
         assert params[name] == pytest.approx(value, abs=1e-6), name
     assert residual < 1e-9
@@ -32,25 +33,36 @@ def test_second_integrator_parameters_recovered():
 
 def test_gain_error_of_two_is_seen():
     doubled = dict(model_steps.KNOWN_FIRST, A1=2 * model_steps.KNOWN_FIRST["A1"])
-    params, _ = fit.fit_first(**model_steps.first_table(doubled))
+    params, _, _ = fit.fit_first(**model_steps.first_table(doubled))
     assert params["A1"] == pytest.approx(0.986, abs=1e-6)
-    params, _ = fit.fit_first(**model_steps.first_table())
+    params, _, _ = fit.fit_first(**model_steps.first_table())
     assert params["A1"] != pytest.approx(0.986, abs=0.1)
 
 
 def test_swapped_bit_sign_is_seen():
     table = model_steps.first_table()
-    params, residual = fit.fit_first(**dict(table, d=-table["d"]))
+    params, residual, _ = fit.fit_first(**dict(table, d=-table["d"]))
     assert abs(params["A1"] - model_steps.KNOWN_FIRST["A1"]) > 0.1 or residual > 0.05
     table = model_steps.second_table()
-    params, residual = fit.fit_second(**dict(table, d=-table["d"]))
+    params, residual, _ = fit.fit_second(**dict(table, d=-table["d"]))
     assert params["B2"] == pytest.approx(-model_steps.KNOWN_SECOND["B2"], abs=0.02)
 
 
 def test_offset_sign_is_kept():
     flipped = dict(model_steps.KNOWN_FIRST, OFF1=-model_steps.KNOWN_FIRST["OFF1"])
-    params, _ = fit.fit_first(**model_steps.first_table(flipped))
+    params, _, _ = fit.fit_first(**model_steps.first_table(flipped))
     assert params["OFF1"] == pytest.approx(0.0071, abs=1e-6)
+
+
+def test_standard_error_follows_the_scatter():
+    table = model_steps.first_table(count=80)
+    noise = np.random.default_rng(7).normal(0.0, 1e-3, 80)
+    _, _, errors = fit.fit_first(**dict(table, new=table["new"] + noise))
+    _, _, shorter = fit.fit_first(**{key: values[:20] for key, values in dict(table, new=table["new"] + noise).items()})
+    assert 1e-4 < errors["SAMPLE1_C2"] < 1e-2
+    assert shorter["SAMPLE1_C2"] > 1.5 * errors["SAMPLE1_C2"]
+    _, _, exact = fit.fit_first(**table)
+    assert max(exact.values()) < 1e-9
 
 
 def test_too_few_distinct_steps_fail():
@@ -97,6 +109,23 @@ def test_noise_log_missing_or_garbled_fails(log):
 
 
 # CHARACTERISATION
+
+def test_run_count_read_from_the_stimulus(tmp_path):
+    assert fit.recorded_runs() == stimulus.MODEL_RUNS
+    (tmp_path / "bench").mkdir()
+    stimulus.main_into(tmp_path, model_runs=3)
+    assert fit.recorded_runs(tmp_path / "bench/model_steps.stim") == 3
+    (tmp_path / "plain.stim").write_text(".param stim_cycles=41\n")
+    with pytest.raises(fit.FitError):
+        fit.recorded_runs(tmp_path / "plain.stim")
+
+
+def test_record_short_of_a_run_fails():
+    time = np.linspace(0, 1e-6, 10001)
+    reset = np.where((time % 2e-7) < 2e-8, 1.8, 0.0)
+    with pytest.raises(fit.FitError, match="5 stretches out of reset, 6 expected"):
+        fit.fit_record({"time": time, "v(irst)": reset}, 1.8, runs=3)
+
 
 def fake_run(tmp_path, monkeypatch, raw):
     def simulate(source, folder, name):

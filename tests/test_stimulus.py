@@ -46,3 +46,21 @@ def test_model_overload_groups_leave_the_range():
     table = stimulus.model_cycles(stimulus.model_groups())
     assert sum(1 for _, _, held in table if held) == stimulus.START + 5
     assert table[-9:-1] == [(1.0, -1, True)] + [(1.0, -1, False)] * 3 + [(-1.0, 1, True)] + [(-1.0, 1, False)] * 3
+
+
+def test_longer_model_record_starts_with_the_shorter_one():
+    short, long = stimulus.model_groups(2), stimulus.model_groups(6)
+    assert len(long) == 6 + 2
+    assert long[:2] == short[:2] and long[-2:] == short[-2:]
+    for group in long[:-2]:
+        first, second = stimulus.loop_states([x for x, _ in group], [d for _, d in group])
+        assert len(group) == stimulus.MODEL_RUN_CYCLES
+        assert abs(first).max() <= stimulus.MODEL_U1 and abs(second).max() <= stimulus.MODEL_U2
+
+
+def test_model_stimulus_names_its_runs(tmp_path):
+    (tmp_path / "bench").mkdir()
+    stimulus.main_into(tmp_path, model_runs=4)
+    text = (tmp_path / "bench/model_steps.stim").read_text()
+    assert ".param stim_runs=4\n" in text
+    assert f".param stim_cycles={stimulus.START + 4 * stimulus.MODEL_RUN_CYCLES + 9}\n" in text
