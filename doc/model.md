@@ -14,14 +14,14 @@ The crossing error is a polynomial in the ideal new state t, kept apart from the
 
 The parameters of one corner come from two block decks that meas/fit.py composes with the corner's models and netlists (meas/deck.py) and runs in the run folder. `make model CORNER=tt` runs it through the `model` command bench of signoff/pinsig.toml and copies the result to build/model/tt/params.svh. The sndr and agreement command benches are to call the same `characterise()` and `write_params()` in their own runs, and print `report()`.
 
-- bench/model_steps.sp is the first-integrator bench core (extracted integrator1, ctrl, bias, and integrator2 as its load) with a 41-cycle stimulus from meas/stimulus.py. Two 12-cycle runs from reset take u1 from -1.24 to +1.12 and u2 from -1.0 to +0.5 at typical. Their inputs and bits come from a seeded search that keeps the ideal states in range and maximises the spread of the fit's terms. Two more groups from reset then drive four transfers up (x = 1, d = -1) and four down (x = -1, d = +1), which push both outputs out of range.
+- bench/model_steps.sp is the first-integrator bench core (extracted integrator1, ctrl, bias, and integrator2 as its load) with a 41-cycle stimulus from meas/stimulus.py. Two 12-cycle runs from reset take u1 from -1.24 to +1.12 and u2 from -1.0 to +0.5 at typical. Their inputs and bits come from a seeded search that keeps the ideal states in range and maximises the spread of the fit's terms. Two more groups from reset then drive four transfers up (x = 1, d = -1) and four down (x = -1, d = +1), which push both outputs out of range. `python3 meas/stimulus.py --model-runs N` writes a record with N loop runs instead, and the fit takes the count from the stimulus's stim_runs parameter.
 - Held states are read exactly as the modulator bench reads them (meas/modulator.py), on a fixed charge line with Cp/Cf = 0.09. The agreement bench compares against those readings.
 - INT1 steps are fitted by least squares to the first two lines of the model. t1 depends on the fit, so the linear problem is solved again six times with t1 from the last solution. INT2 steps are fitted to the last two lines, each with the u1 that INT1 held before it and the bit present during its own transfer.
 - The clip levels are the output nodes themselves, 1.5 ns after the end of each transfer phase in the overload groups, or at the next reset if that comes first. A transfer that leaves the range never brings Vx back to vcmx, so the charge line does not apply there.
 - bench/zcd_noise.sp holds both detectors with the switches, charge source and control that they drive in a transfer. A coarse and a fine DC sweep place each at its trip point. The output noise from .noise, integrated from 1 kHz to 100 GHz, divided by the gain at 1 kHz, gives the input-referred noise over the detector's own bandwidth. ngspice has no periodic noise analysis, so this is an estimate.
 - NOISE_KTC1 = sqrt(2kT/Cs1)/0.4 V with Cs1 = 250 fF, and NOISE_KTC2 = sqrt(2kT/Cs2)/0.4 V with Cs2 = 125 fF, at the corner temperature and with nominal capacitors.
 
-The fit prints every parameter as fit_NAME and the int1_linearity figures of the fitted INT1 (fit_inl_pct, fit_offset_mv, fit_gain_error_pct), computed by that bench's own straight-line fit on its own input groups. fit_residual1 and fit_residual2 are the rms step residuals in units.
+The fit prints every parameter as fit_NAME and the int1_linearity figures of the fitted INT1 (fit_inl_pct, fit_offset_mv, fit_gain_error_pct), computed by that bench's own straight-line fit on its own input groups. fit_residual1 and fit_residual2 are the rms step residuals in units. fit_se_NAME is the standard error of each fitted gain, offset and polynomial term, fit_runs and fit_steps1 the numbers of loop runs and INT1 steps, and fit_steps_cpu_s the part of fit_cpu_s spent on the steps deck.
 
 ## Fitted values
 
