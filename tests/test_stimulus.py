@@ -44,7 +44,7 @@ def test_model_groups_spread_the_states():
 
 def test_model_overload_groups_leave_the_range():
     table = stimulus.model_cycles(stimulus.model_groups())
-    assert sum(1 for _, _, held in table if held) == stimulus.START + 5
+    assert sum(1 for _, _, held in table if held) == stimulus.START + stimulus.MODEL_RUNS + 3
     assert table[-9:-1] == [(1.0, -1, True)] + [(1.0, -1, False)] * 3 + [(-1.0, 1, True)] + [(-1.0, 1, False)] * 3
 
 
