@@ -8,7 +8,7 @@ CONFIG := signoff/pinsig.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds model overload-model decimator decimator-flow test datasheet clean
+.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds model sndr overload-model decimator decimator-flow test datasheet clean
 
 all: netlists
 
@@ -62,6 +62,14 @@ overload: netlists
 	status=0; for corner in slow fast; do \
 	    echo "== overload $$corner"; $(RUN_CORNER) bench/overload.sp $$corner --out build/overload/$$corner --post meas/overload.py || status=1; \
 	done; exit $$status
+
+# LONG SPECTRUM
+# The sndr bench at one corner (fit, then 2^16 cycles of the model), and the spectrum's PNG. The plot
+# needs matplotlib.
+sndr: netlists build/layout/integrator1.gds
+	rm -rf build/sndr/$(CORNER)
+	$(SIGNOFF) sim $(CONFIG) sndr --corner $(CORNER) --out build/sndr/$(CORNER)
+	$(PYTHON) meas/spectrum.py build/sndr/$(CORNER)/spec/sndr/$(CORNER)/model_output.txt --plot build/sndr/$(CORNER)/spectrum.png
 
 # The same input sequence through the model fitted at each corner.
 overload-model:

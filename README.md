@@ -80,7 +80,7 @@ The project needs:
 - ngspice and xschem, with the SKY130 PDK under PDK_ROOT.
 - Magic, netgen and KLayout (with its Python module) for the layout.
 - Python 3 with numpy and pytest (installed into build/venv by .ci/run).
-- matplotlib for the plots of `make datasheet`. .ci/run does not install it, because CI draws no plot.
+- matplotlib for the plots of `make datasheet` and `make sndr`. .ci/run does not install it, because CI draws no plot.
 - GNU make.
 - Icarus Verilog for the decimator testbench, and Yosys, OpenROAD and the OpenROAD flow scripts (FLOW_HOME, /opt/orfs/flow by default) for its flow.
 
@@ -98,6 +98,10 @@ The project needs:
 | `make decimator-flow` | runs the decimator through the stock OpenROAD flow and prints its routing violations and slack |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last `signoff run` of signoff/pinsig.toml and signoff/integrator1.toml, and fails if either report is missing or a tracked source has changed since |
 | `make model CORNER=tt` | fits the loop model's parameters from block simulations at one corner into build/model/CORNER/params.svh (doc/model.md) |
+| `make sndr CORNER=tt` | runs the sndr bench at one corner (fit, then 2^16 cycles of the model) and draws the spectrum into build/sndr/CORNER/spectrum.png |
+| `make overload` | the overload run on transistors at slow and fast (doc/overload.md) |
+| `make overload-model` | fits the model at slow and fast and runs it on the overload run's input sequence |
+| `make crossings` | each block's shortest bench at the corner crossings outside CI (doc/crossings.md) |
 
 .ci/run installs what it needs and runs `make test` from a clean clone.
 
@@ -109,4 +113,6 @@ The project needs:
 - doc/crossings.md, the crossings of corners run outside CI
 - doc/overload.md, the overload run
 - doc/decimator.md, the sinc3 decimator, its testbench and its flow
+- doc/model.md, the real-number loop model, its fit and the detector-noise estimate
+- doc/datasheet.md, every figure of the last sign-off run with its tag, corner and run
 - doc/notes/, one note for each design failure, with its cause and fix
