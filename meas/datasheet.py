@@ -63,9 +63,9 @@ def tag(bench, netlist, drawn):
         return LOGIC_TAGS[bench]
     if bench in MODEL_BENCHES:
         return "model"
-    if netlist == "schematic":
-        transistors = "schematic"
-    elif netlist == "layout" or netlist in ("configured", None):
+    if netlist in ("schematic", "layout", "configured", None):
+        # signoff marks the rows of a models configuration "schematic" even where a [[cell]] with a layout
+        # key puts the extracted cell into every bench, as the cells.spice of each run folder shows.
         transistors = "extracted" if drawn else "schematic"
     else:
         raise DatasheetError(f"unknown netlist kind '{netlist}' in values.csv")
@@ -199,8 +199,8 @@ def noise_figures(run):
     """fit_noise_* figures that the fit printed in each sndr run, by run folder."""
     found = {}
     for folder in sorted((run["folder"] / "spec" / "sndr").glob("*")):
-        text = "".join(log.read_text() for log in (folder / "run.log", folder / "post.log") if log.is_file())
-        pairs = re.findall(r"^(fit_noise_\w+)\s*=\s*(\S+)", text, re.M)
+        text = "".join(log.read_text() for log in (folder / "run.log", folder / "post.log", folder / "command.log") if log.is_file())
+        pairs = re.findall(r"^(fit_noise_\w+|fit_detector\d_uv)\s*=\s*(\S+)", text, re.M)
         if pairs:
             found[folder.name] = {name: float(value) for name, value in pairs}
     return found
@@ -422,7 +422,7 @@ def render(sheet):
               "The detector noise is an estimate from a .noise analysis, not a simulation of the clocked circuit."]
     if sheet["noise"]:
         names = sorted({name for figures in sheet["noise"].values() for name in figures})
-        lines += ["", "The figures that the fit printed in each sndr run (units of the reference, rms):", ""]
+        lines += ["", "The figures that the fit printed in each sndr run (fit_detector1_uv and fit_detector2_uv in uV rms at each virtual ground, the others in units of the reference, rms):", ""]
         lines += table(["Run", *names], [[where, *(f"{figures[name]:.4g}" if name in figures else "" for name in names)]
                                          for where, figures in sheet["noise"].items()])
     else:

@@ -54,10 +54,13 @@ def test_rows_are_tagged(root):
     assert all(value["tag"] == "extracted" for value in pinsig["charge_margin"]["values"])
 
 
-def test_schematic_run_is_tagged_schematic():
-    assert datasheet.tag("int1_step", "schematic", True) == "schematic"
+def test_tag_follows_the_drawn_cell():
+    # signoff writes "schematic" for the deck rows of a models configuration even with a drawn cell in it
+    assert datasheet.tag("int1_step", "schematic", True) == "extracted"
+    assert datasheet.tag("int1_step", "schematic", False) == "schematic"
     assert datasheet.tag("int1_step", "configured", False) == "schematic"
-    assert datasheet.tag("agreement", "schematic", True) == "model against schematic"
+    assert datasheet.tag("agreement", "schematic", True) == "model against extracted"
+    assert datasheet.tag("agreement", "schematic", False) == "model against schematic"
     with pytest.raises(DatasheetError, match="unknown netlist"):
         datasheet.tag("int1_step", "guessed", True)
 

@@ -31,28 +31,33 @@ With d = sgn(u2), in units of the 0.4 V reference about vmid, the loop is u1 += 
 
 ## Results
 
-The first integrator is drawn (doc/layout.md), and signoff/pinsig.toml simulates its extracted netlist (capacitance only) in every bench, with the other blocks from their schematics with junction areas. The model is not built, so no figure is from the model. Rows that are not met stand in signoff/pending with their reasons, and CI prints that list after every run.
+The first integrator is drawn (doc/layout.md), and signoff/pinsig.toml simulates its extracted netlist (capacitance only) in every transistor bench, with the other blocks from their schematics with junction areas. The sndr and agreement benches fit the real-number model (doc/model.md) to block simulations of the same netlists at each corner, so their figures are from the model. Rows that are not met stand in signoff/pending with their reasons, and CI prints that list after every run. doc/datasheet.md holds every figure of the last run with its tag, corner and run.
 
 | Row | Bench, figure | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_typ | modulator, dc_error (FS), five inputs | at most 0.05 | 0.009 to 0.024 | | | extracted integrator1 | met |
-| function | modulator, dc_error (FS), five inputs | at most 0.05 | 0.009 to 0.024 | 0.016 to 0.024 | 0.002 to 0.017 | extracted integrator1 | met |
-| active_power | modulator, power_mw (mW), five inputs | at most 2 | 1.70 to 1.77 | | | extracted integrator1 | met |
+| function_typ | modulator, dc_error (FS), five inputs | at most 0.05 | 0.009 to 0.023 |  |  | extracted integrator1 | met |
+| function | modulator, dc_error (FS), five inputs | at most 0.05 | 0.009 to 0.023 | 0.016 to 0.024 | 0.002 to 0.016 | extracted integrator1 | met |
+| active_power | modulator, power_mw (mW), five inputs | at most 2 | 1.70 to 1.76 |  |  | extracted integrator1 | met |
 | sleep_current | sleep, idd_ua (uA) | at most 2 | 0.0178 | 0.00945 | 0.70 | extracted integrator1 | met |
 | charge_margin | int1_step, charge_margin_ns (ns) | at least 1.5 | 4.59 | 2.16 | 5.39 | extracted integrator1 | met |
 | charge_margin_mismatch | int1_step, 10 fixed seeds (ns) | at least 1.5 |  | 1.70 to 2.74 |  | extracted integrator1 | met |
 | linearity | int1_linearity, inl_pct (%FS) | at most 0.1 | 0.61 | 1.04 | 0.97 | extracted integrator1 | pending |
-| offset | int1_linearity, offset_mv (mV) | reported | -5.9 | -10.7 | -1.8 | extracted integrator1 | stretch |
+| offset | int1_linearity, offset_mv (mV) | reported | -5.9 | -10.7 | -1.8 | extracted integrator1 | stretch, reported |
 | wakeup | wakeup, step_error_pct (%) | at most 1 | 0.97 | 1.51 | 0.78 | extracted integrator1 | pending |
-| int2_memory (own row) | modulator, int2_step_error (FS), five inputs | at most 0.05 | 0.0029 to 0.0039 | 0.0017 to 0.0028 | 0.0037 to 0.0047 | extracted integrator1 | met |
+| sndr | sndr, sndr_db (dB), -6 dBFS, 500 kHz | at least 60 | 61.64 | 58.32 | 59.32 | model fitted to extracted integrator1 | pending |
+| sndr_stretch | sndr, sndr_db (dB) | at least 66 | 61.64 | 58.32 | 59.32 | model | stretch, reported |
+| agreement | agreement, estimate_error (FS), five inputs | at most 0.02 | 0.0033 to 0.0057 | 0.0012 to 0.0087 | 0.0094 to 0.0129 | model against extracted integrator1 | met |
+| int2_memory (own row) | modulator, int2_step_error (FS), five inputs | at most 0.05 | 0.0031 to 0.0042 | 0.0020 to 0.0025 | 0.0041 to 0.0046 | extracted integrator1 | met |
+| late_decision (own row) | late_decision, late_step_error (FS) | at most 0.02 |  | 0.0086 |  | extracted integrator1 | met |
 | charge_margin, integrator1 configuration | int1_step, charge_margin_ns (ns), every kit cell extracted too | at least 1.5 | 4.54 | 2.09 | 5.36 | extracted integrator1 | met |
-| sndr, sndr_stretch, agreement | model | | | | | none | not built |
 | decimator_bench, decimator_coverage, decimator_reset | decimator: failures, words_checked, unknown_outputs | 0, at least 100, 0 | 0, 321, 0 | | | RTL in Icarus | met |
-| decimator_route and the four slack rows | decimator_flow: drc_violations, setup and hold slack (ns) at ss_100C_1v60 and ff_n40C_1v95, 5% derate | 0, at least 0 | 0 violations, setup 5.582 and 13.627, hold 0.750 and 0.248 | | | routed decimator | met |
+| decimator_route and the four slack rows | decimator_flow: drc_violations, setup and hold slack (ns) at the slow and fast libraries, 5% derate | 0, at least 0 | 0 violations, setup 5.582 and 13.627, hold 0.750 and 0.248 | | | routed decimator | met |
 
-All figures are from the clean-clone run of .ci/run on commit dbd319c (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml), which ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The last row is the configuration of kind analog, in which the kit's hd cells inside integrator1 are also simulated from their extracted layouts, which is why it differs a little from the charge_margin row above it. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The crossings outside CI are in doc/crossings.md and the overload run in doc/overload.md. The decimator rows are not from that run but from `make decimator` and `make decimator-flow` on commit 72e6a9a (doc/decimator.md).
+All figures are from the clean-clone run of .ci/run on commit 32baf2a (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml), which ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The charge_margin row of the integrator1 configuration (kind analog) also simulates the kit's hd cells inside integrator1 from their extracted layouts, which is why it differs a little from the charge_margin row of pinsig. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The decimator's flow judges the slow and fast Liberty corners of the hd library itself. The crossings outside CI are in doc/crossings.md and the overload run, on transistors and in the model, in doc/overload.md.
 
-The benches are the decks in bench/ (int1_step, int1_linearity, modulator, wakeup, sleep). Each feeds clocks, input and references through 50 ohm with 100 ps edges, uses the bias block and loads each block with its next stage. Python in meas/ reads the raw files where a deck's meas lines can't do the job.
+The sndr row is pending. The model fitted at slow and fast misses 60 dB by 1.7 and 0.7 dB, through the first integrator's crossing-error and input-sampling terms, which are the error that the linearity row also misses (note model-sndr-corners). Cd2 drawn as half a unit takes the model at tt from 61.6 to 57.35 dB, but signoff cannot judge that fault while the row fails at two corners without it, so it stands in signoff/pending too.
+
+The benches are the decks in bench/ (int1_step, int1_linearity, modulator, wakeup, sleep, late_decision) and the commands bench/sndr.py, bench/agreement.py, bench/decimator.sh and flow/decimator_flow.sh. Each deck feeds clocks, input and references through 50 ohm with 100 ps edges, uses the bias block and loads each block with its next stage. Python in meas/ reads the raw files where a deck's meas lines can't do the job.
 
 ## Stability and start-up
 
@@ -60,18 +65,22 @@ No block has a feedback amplifier or a self-biased loop, so no stability or star
 
 ## CPU time
 
-Each bench's CPU time at typical, one ngspice thread, read from the run folders of the clean-clone run on commit dbd319c (from the start of the deck to the end of its log, with eight runs sharing the eight cores):
+Each bench's time per run at typical, one ngspice thread, read from the run folders of the clean-clone run on commit 32baf2a (from the start of the deck or command to the end of its log). Eight runs shared the eight cores, so these are wall times of contended runs and run above the CPU time of a run alone.
 
-| Bench | Runs at tt | CPU time at tt (s) | Options |
-|---|---|---|---|
-| int1_step | 1 | 89 | KLU, reltol=1e-4 |
-| int1_linearity | 1 | 602 | KLU, reltol=1e-4, with the calibration run of Vx1 |
-| modulator | 5 inputs | 253 to 294 each | KLU |
-| wakeup | 1 | 327 | KLU, reltol=1e-4, with the calibration run of Vx1 |
-| sleep | 1 | 25 | KLU |
-| int1_step, integrator1 configuration | 1 | 50 | KLU, reltol=1e-4 |
+| Bench | Runs in CI | Time per run at tt (s) | Time of all runs (s) | Options |
+|---|---|---|---|---|
+| int1_step | 13 (3 corners, 10 seeds at slow) | 112 | 1,395 | KLU, reltol=1e-4 |
+| int1_linearity | 3 | 967 | 2,954 | KLU, reltol=1e-4, with the calibration run of Vx1 |
+| modulator | 15 (5 inputs, 3 corners) | 324 to 358 | 5,237 | KLU, bypass |
+| wakeup | 3 | 642 | 1,887 | KLU, reltol=1e-4, with the calibration run of Vx1 |
+| sleep | 3 | 41 | 135 | KLU |
+| late_decision | 1 (slow) | | 171 | KLU, reltol=1e-4 |
+| sndr | 3 | 315 | 912 | characterisation, then 66,560 model cycles in Icarus |
+| agreement | 15 (5 inputs, 3 corners) | 1,042 to 1,126 | 14,414 | characterisation, 200-cycle transistor run (KLU, bypass), 200 model cycles |
+| decimator | 1 | under 1 | | Icarus |
+| decimator_flow | 1 | 186 | 186 | ORFS on two threads, then STA at each corner |
 
-The whole clean-clone run took 19 minutes 28 seconds on 8 cores and 7,980 CPU-seconds (133 CPU-minutes, from `/usr/bin/time` around .ci/run), of which the modulator bench's fifteen runs are about half. A machine with two cores would need a little over an hour. The first cut's clean-clone run took 39.5 minutes and 277 CPU-minutes with the schematic alone. The decimator's testbench takes 0.3 s and its flow 225 CPU-seconds (146 s on two threads), which the clean-clone figures above do not include. The accuracy of each bench is shown in the note bench-accuracy and the cost of the modulator bench in the note modulator-cpu-time.
+The whole clean-clone run took 71 minutes 13 seconds on 8 cores and 28,339 CPU-seconds (472 CPU-minutes, from `/usr/bin/time` around .ci/run). That is past the 30 minutes and 150 CPU-minutes that we aim at, and a machine with two cores would need about four hours. The agreement row is more than half of it. It needs fifteen whole-modulator runs of 200 cycles on transistors, each with its own characterisation, because benches share no results (note ci-time-agreement). The previous run, before the model rows, took 17 minutes 40 seconds and 122 CPU-minutes. The accuracy of each bench is shown in the note bench-accuracy and the cost of the modulator bench in the note modulator-cpu-time.
 
 ## Tools
 
