@@ -75,4 +75,10 @@ The rest is a real error of the first integrator, and neither corner reaches 60 
 - At slow, 57.5 dB with six runs. SAMPLE1_C3 stays at -0.007 to -0.009 at every corner and record, four to seven standard errors from zero with six runs, but costs under 1 dB. The loss follows SAMPLE1_C2 (61.9 dB without it), which is still only 1.6 standard errors from zero with 72 steps, so the slow figure is not settled to better than a few dB.
 - fit_residual1 does not fall as the record grows. The model's polynomials leave part of the stop error unexplained (the loop model document, Accuracy), and that part sets the scatter of the terms.
 
-The committed two-run stimulus stays as it is. The four-run record gives stable terms but costs 199 to 230 s of CPU at slow here, above the 180 s we allow a fit at slow. Typical is unaffected (61.7, 61.6 and 61.5 dB with two, four and six runs).
+Typical is unaffected (61.7, 61.6 and 61.5 dB with two, four and six runs).
+
+## Where it stands
+
+The committed steps record now has four runs, because the two-run fit understated the SNDR by up to 4 dB. It costs 1.2 to 1.5 times the CPU of the two-run fit (note ci-time-agreement). In the clean-clone run of .ci/run on commit 32baf2a, the sndr row read 61.64 dB at tt, 58.32 dB at slow and 59.32 dB at fast, so the row stays in signoff/pending with 58.32 dB as its worst figure.
+
+The recorded attempts on this row are the fits on two, four and six runs above, which rule out fit scatter as the cause at fast and leave a few dB of doubt at slow, and the seven design attempts on the first integrator's stop error in note int1-linearity-open, which is the error that the fitted terms describe. The ideal loop gives 64.5 dB, so the row needs the first integrator's distortion below about -66 dBc at -6 dBFS, while the linearity row's 1 %FS at slow allows far more. The row cannot be met before the linearity row is.
