@@ -81,4 +81,4 @@ Typical is unaffected (61.7, 61.6 and 61.5 dB with two, four and six runs).
 
 The committed steps record now has four runs, because the two-run fit understated the SNDR by up to 4 dB. It costs 1.2 to 1.5 times the CPU of the two-run fit (note ci-time-agreement). In the clean-clone run of .ci/run on commit 32baf2a, the sndr row read 61.64 dB at tt, 58.32 dB at slow and 59.32 dB at fast, so the row stays in signoff/pending with 58.32 dB as its worst figure.
 
-The recorded attempts on this row are the fits on two, four and six runs above, which rule out fit scatter as the cause at fast and leave a few dB of doubt at slow, and the seven design attempts on the first integrator's stop error in note int1-linearity-open, which is the error that the fitted terms describe. The ideal loop gives 64.5 dB, so the row needs the first integrator's distortion below about -66 dBc at -6 dBFS, while the linearity row's 1 %FS at slow allows far more. The row cannot be met before the linearity row is.
+The recorded attempts on this row are the fits on two, four and six runs above, which rule out fit scatter as the cause at fast and leave a few dB of doubt at slow, and the seven design attempts on the first integrator's stop error in note int1-linearity-open, which is the error that the fitted terms describe. The ideal loop gives 64.5 dB, so the row needs the first integrator's distortion below about -62 dBc at -6 dBFS (with noise added, less), while the linearity row's 1 %FS at slow allows far more. The row cannot be met before the linearity row is.
