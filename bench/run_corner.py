@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "meas"))
+
+from deck import SPICEINIT  # noqa: E402
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/combined"
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BLOCKS = ["sampler1", "sampler2", "zcd", "isrc", "int_ctrl", "latch", "bias", "ctrl"]
@@ -65,7 +68,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     text, vdd = deck(args.deck, args.corner)
     (out / "run.sp").write_text(text)
-    (out / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+    (out / ".spiceinit").write_text(SPICEINIT)
     with open(out / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)
     logged = (out / "run.log").read_text()
