@@ -7,7 +7,7 @@ mkdir -p "$folder"
 
 # BUILD
 # The model and the RTL carry no timescale of their own and take the testbench's.
-iverilog -g2012 -Wall -Wno-timescale -I model/ideal -o "$folder/tb_decimator.vvp" \
+iverilog -g2012 -Wall -Wno-timescale -I model/ideal -I model -o "$folder/tb_decimator.vvp" \
     bench/decimator/tb_decimator.sv model/pinsig_model.sv rtl/sinc3_decimator.sv
 
 # RUN

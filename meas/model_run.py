@@ -23,7 +23,7 @@ def run(inputs, params_folder, folder, seed=1, reset=4, name="model"):
     stimulus, output, binary = folder / f"{name}_input.txt", folder / f"{name}_output.txt", folder / f"{name}.vvp"
     np.savetxt(stimulus, np.asarray(inputs, dtype=float), fmt="%.9f")
     with open(folder / f"{name}.log", "w") as log:
-        steps = [["iverilog", "-g2012", "-I", str(Path(params_folder).resolve()), "-o", str(binary)] + [str(path) for path in SOURCES],
+        steps = [["iverilog", "-g2012", "-I", str(Path(params_folder).resolve()), "-I", str(ROOT / "model"), "-o", str(binary)] + [str(path) for path in SOURCES],
                  ["vvp", "-n", str(binary), f"+input={stimulus}", f"+output={output}", f"+seed={seed}", f"+reset={reset}"]]
         for command in steps:
             if subprocess.run(command, stdout=log, stderr=subprocess.STDOUT).returncode != 0:

@@ -1,5 +1,6 @@
 // Runs the loop model on an input sequence read from a file, one value per cycle.
 `timescale 1ns / 1ps
+`include "model_params.svh"
 module tb_model;
 
   `include "params.svh"
@@ -18,14 +19,7 @@ module tb_model;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
   end
 
-  pinsig_model #(
-    .A1(A1), .OFF1(OFF1), .CROSS1_C1(CROSS1_C1), .CROSS1_C2(CROSS1_C2), .CROSS1_C3(CROSS1_C3),
-    .SAMPLE1_C2(SAMPLE1_C2), .SAMPLE1_C3(SAMPLE1_C3), .U1_LOW(U1_LOW), .U1_HIGH(U1_HIGH),
-    .A2(A2), .B2(B2), .OFF2(OFF2), .CROSS2_C1(CROSS2_C1), .CROSS2_C2(CROSS2_C2), .CROSS2_C3(CROSS2_C3),
-    .U2_LOW(U2_LOW), .U2_HIGH(U2_HIGH), .LATCH_OFFSET(LATCH_OFFSET),
-    .NOISE_KTC1(NOISE_KTC1), .NOISE_DETECTOR1(NOISE_DETECTOR1),
-    .NOISE_KTC2(NOISE_KTC2), .NOISE_DETECTOR2(NOISE_DETECTOR2)
-  ) model (.clk, .rst, .x, .d, .u1, .u2, .overload);
+  pinsig_model #(`PINSIG_MODEL_PARAMS) model (.clk, .rst, .x, .d, .u1, .u2, .overload);
 
   always #10 clk = ~clk;
 

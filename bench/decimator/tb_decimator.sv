@@ -1,4 +1,5 @@
 `timescale 1ns / 1ps
+`include "model_params.svh"
 module tb_decimator;
 
   `include "params.svh"
@@ -37,14 +38,7 @@ module tb_decimator;
   integer cycle = 0;
 
   // LOOP MODEL AND DECIMATOR
-  pinsig_model #(
-    .A1(A1), .OFF1(OFF1), .CROSS1_C1(CROSS1_C1), .CROSS1_C2(CROSS1_C2), .CROSS1_C3(CROSS1_C3),
-    .SAMPLE1_C2(SAMPLE1_C2), .SAMPLE1_C3(SAMPLE1_C3), .U1_LOW(U1_LOW), .U1_HIGH(U1_HIGH),
-    .A2(A2), .B2(B2), .OFF2(OFF2), .CROSS2_C1(CROSS2_C1), .CROSS2_C2(CROSS2_C2), .CROSS2_C3(CROSS2_C3),
-    .U2_LOW(U2_LOW), .U2_HIGH(U2_HIGH), .LATCH_OFFSET(LATCH_OFFSET),
-    .NOISE_KTC1(NOISE_KTC1), .NOISE_DETECTOR1(NOISE_DETECTOR1),
-    .NOISE_KTC2(NOISE_KTC2), .NOISE_DETECTOR2(NOISE_DETECTOR2), .SEED(7)
-  ) model (.clk, .rst(model_rst), .x, .d, .u1, .u2, .overload);
+  pinsig_model #(`PINSIG_MODEL_PARAMS, .SEED(7)) model (.clk, .rst(model_rst), .x, .d, .u1, .u2, .overload);
 
   sinc3_decimator dut (.clk, .rst_n, .en, .bit_in, .word, .word_valid, .word_strobe);
 

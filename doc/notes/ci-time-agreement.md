@@ -13,3 +13,23 @@ What we tried on the agreement deck, each at typical and x = 0.4 against the est
 The characterisation inside each agreement and sndr run costs 268 to 328 s of CPU with the four-run steps record in that run. Two runs cost about a third less but leave the fitted polynomial terms scattered by several dB of SNDR (note model-sndr-corners).
 
 No fix is in place. The remaining levers are outside the benches: fewer transistors switching every cycle in ctrl (two clkbuf_16 and nine flip-flops hold 40% of the devices), or a shorter agreement record, which the specification fixes at N = 200.
+
+## Second round: what one transistor cycle costs
+
+We measured the whole-modulator deck again to see whether any lever left could bring the run near 150 CPU-minutes. All runs are at typical, x = 0, one ngspice thread, on the netlists of commit 1669c81, read from `/usr/bin/time` or ngspice's `rusage`.
+
+| Variant | Run | CPU (s) | Move of the figures |
+|---|---|---|---|
+| deck as committed (0.1 ns step, bypass) | 88 cycles, two runs at once | 241 | dc_error 0.0154, int2_step_error 0.0034 |
+| 0.25 ns step | 88 cycles, two runs at once | 166 | dc_error 0.0185, int2_step_error 0.0078 |
+| 0.5 ns step | 88 cycles, two runs at once | 132 | dc_error 0.0245, int2_step_error 0.0167 |
+| deck as committed | 35 cycles, five runs at once | 66.7 | |
+| two clkbuf_16 of ctrl drawn as four single devices of the same width | 35 cycles, five runs at once | 62.1 | |
+| sequencer flip-flops clocked only until the wake-up count ends | 35 cycles, five runs at once | 68.9 | |
+| both, with the 0.5 ns step | 35 cycles, five runs at once | 47.1 | |
+
+A coarser step costs accuracy that the rows can't spare. At 0.25 ns the second integrator's step error doubles, which is the simulator's error and not the circuit's. At 0.5 ns the agreement reader found 159 of the 200 transfers, and the characterisation's first-integrator residual grew from 0.0016 to 0.014 units. Clocking the sequencer less saves nothing, because device bypass already skips the idle flip-flops. Merging the clock buffer's fingers saves 7%.
+
+Device bypass in the characterisation deck cut its CPU time from 218 s to 162 s at typical and moved each fitted term by less than one standard error, but the sndr figure moved from 61.64 to 60.82 dB with it, so the deck keeps full evaluation.
+
+The whole-modulator records that the rows fix are therefore the floor. At 241 s for 88 cycles, the agreement row's fifteen runs of 205 cycles come to about 8,400 s and the function rows' fifteen runs of 88 cycles to about 3,600 s, about 200 CPU-minutes together before any first-integrator bench, characterisation or fault. The target of 150 CPU-minutes can't be met by these benches on this circuit, and the run stays at about 470 CPU-minutes.
