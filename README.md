@@ -49,13 +49,14 @@ The first integrator is drawn (doc/layout.md), and signoff/pinsig.toml simulates
 | agreement | agreement, estimate_error (FS), five inputs | at most 0.02 | 0.0033 to 0.0057 | 0.0012 to 0.0087 | 0.0094 to 0.0129 | model against extracted integrator1 | met |
 | int2_memory (own row) | modulator, int2_step_error (FS), five inputs | at most 0.05 | 0.0031 to 0.0042 | 0.0020 to 0.0025 | 0.0041 to 0.0046 | extracted integrator1 | met |
 | late_decision (own row) | late_decision, late_step_error (FS) | at most 0.02 |  | 0.0086 |  | extracted integrator1 | met |
+| loop_a1, loop_a2, loop_b2 (own rows) | sndr, fitted a1, a2 and b2 | within 10% of 1/2, 1/4 and 1/8 | 0.5030, 0.2487, 0.1256 | 0.5016, 0.2344, 0.1237 | 0.5036, 0.2594, 0.1264 | model fitted to extracted integrator1 | met |
 | charge_margin, integrator1 configuration | int1_step, charge_margin_ns (ns), every kit cell extracted too | at least 1.5 | 4.54 | 2.09 | 5.36 | extracted integrator1 | met |
 | decimator_bench, decimator_coverage, decimator_reset | decimator: failures, words_checked, unknown_outputs | 0, at least 100, 0 | 0, 321, 0 | | | RTL in Icarus | met |
 | decimator_route and the four slack rows | decimator_flow: drc_violations, setup and hold slack (ns) at the slow and fast libraries, 5% derate | 0, at least 0 | 0 violations, setup 5.582 and 13.627, hold 0.750 and 0.248 | | | routed decimator | met |
 
-All figures are from the clean-clone run of .ci/run on commit 32baf2a (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml), which ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The charge_margin row of the integrator1 configuration (kind analog) also simulates the kit's hd cells inside integrator1 from their extracted layouts, which is why it differs a little from the charge_margin row of pinsig. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The decimator's flow judges the slow and fast Liberty corners of the hd library itself. The crossings outside CI are in doc/crossings.md and the overload run, on transistors and in the model, in doc/overload.md.
+All figures are from the clean-clone run of .ci/run on commit 149cb37 (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml), which ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The charge_margin row of the integrator1 configuration (kind analog) also simulates the kit's hd cells inside integrator1 from their extracted layouts, which is why it differs a little from the charge_margin row of pinsig. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The decimator's flow judges the slow and fast Liberty corners of the hd library itself. The crossings outside CI are in doc/crossings.md and the overload run, on transistors and in the model, in doc/overload.md.
 
-The sndr row is pending. The model fitted at slow and fast misses 60 dB by 1.7 and 0.7 dB, through the first integrator's crossing-error and input-sampling terms, which are the error that the linearity row also misses (note model-sndr-corners). Cd2 drawn as half a unit takes the model at tt from 61.6 to 57.35 dB, but signoff cannot judge that fault while the row fails at two corners without it, so it stands in signoff/pending too.
+The sndr row is pending. The model fitted at slow and fast misses 60 dB by 1.7 and 0.7 dB, through the first integrator's crossing-error and input-sampling terms, which are the error that the linearity row also misses (note model-sndr-corners). Cd2 drawn as half a unit takes the model at tt from 61.6 to 57.35 dB, but signoff cannot judge that fault on the sndr row while the row fails at two corners without it, so it stands in signoff/pending. The same patch is also a fault on the loop_b2 row, which holds the fitted b2 within 10% of Cd2/Cf2 = 1/8, and there it is caught at every corner (b2 from 0.0627 to 0.0638).
 
 The benches are the decks in bench/ (int1_step, int1_linearity, modulator, wakeup, sleep, late_decision) and the commands bench/sndr.py, bench/agreement.py, bench/decimator.sh and flow/decimator_flow.sh. Each deck feeds clocks, input and references through 50 ohm with 100 ps edges, uses the bias block and loads each block with its next stage. Python in meas/ reads the raw files where a deck's meas lines can't do the job.
 
@@ -65,22 +66,24 @@ No block has a feedback amplifier or a self-biased loop, so no stability or star
 
 ## CPU time
 
-Each bench's time per run at typical, one ngspice thread, read from the run folders of the clean-clone run on commit 32baf2a (from the start of the deck or command to the end of its log). Eight runs shared the eight cores, so these are wall times of contended runs and run above the CPU time of a run alone.
+Each bench's time per run at typical, one ngspice thread, read from the run folders of the clean-clone run on commit 149cb37 (from the start of the deck or command to the end of its log). Eight runs shared the eight cores, so these are wall times of contended runs and run above the CPU time of a run alone.
 
 | Bench | Runs in CI | Time per run at tt (s) | Time of all runs (s) | Options |
 |---|---|---|---|---|
-| int1_step | 13 (3 corners, 10 seeds at slow) | 112 | 1,395 | KLU, reltol=1e-4 |
-| int1_linearity | 3 | 967 | 2,954 | KLU, reltol=1e-4, with the calibration run of Vx1 |
-| modulator | 15 (5 inputs, 3 corners) | 324 to 358 | 5,237 | KLU, bypass |
-| wakeup | 3 | 642 | 1,887 | KLU, reltol=1e-4, with the calibration run of Vx1 |
-| sleep | 3 | 41 | 135 | KLU |
-| late_decision | 1 (slow) | | 171 | KLU, reltol=1e-4 |
-| sndr | 3 | 315 | 912 | characterisation, then 66,560 model cycles in Icarus |
-| agreement | 15 (5 inputs, 3 corners) | 1,042 to 1,126 | 14,414 | characterisation, 200-cycle transistor run (KLU, bypass), 200 model cycles |
+| int1_step | 13 (3 corners, 10 seeds at slow) | 74 | 910 | KLU, reltol=1e-4 |
+| int1_linearity | 3 | 750 | 2,146 | KLU, reltol=1e-4, with the calibration run of Vx1 |
+| modulator | 15 (5 inputs, 3 corners) | 224 to 258 | 3,749 | KLU, bypass |
+| wakeup | 3 | 501 | 1,545 | KLU, reltol=1e-4, with the calibration run of Vx1 |
+| sleep | 3 | 33 | 92 | KLU |
+| late_decision | 1 (slow) | | 243 | KLU, reltol=1e-4 |
+| sndr | 3 | 250 | 806 | characterisation, then 66,560 model cycles in Icarus |
+| agreement | 15 (5 inputs, 3 corners) | 886 to 932 | 13,321 | characterisation, 200-cycle transistor run (KLU, bypass), 200 model cycles |
 | decimator | 1 | under 1 | | Icarus |
-| decimator_flow | 1 | 186 | 186 | ORFS on two threads, then STA at each corner |
+| decimator_flow | 1 | 179 | 179 | ORFS on two threads, then STA at each corner |
 
-The whole clean-clone run took 71 minutes 13 seconds on 8 cores and 28,339 CPU-seconds (472 CPU-minutes, from `/usr/bin/time` around .ci/run). That is past the 30 minutes and 150 CPU-minutes that we aim at, and a machine with two cores would need about four hours. The agreement row is more than half of it. It needs fifteen whole-modulator runs of 200 cycles on transistors, each with its own characterisation, because benches share no results (note ci-time-agreement). The previous run, before the model rows, took 17 minutes 40 seconds and 122 CPU-minutes. The accuracy of each bench is shown in the note bench-accuracy and the cost of the modulator bench in the note modulator-cpu-time.
+The faults check took 456 s more. It reruns the sleep bench and the sndr bench at each corner with their patches, and the decimator bench once.
+
+The whole clean-clone run took 59 minutes 36 seconds on 8 cores and 24,737 CPU-seconds (412 CPU-minutes, from `/usr/bin/time` around .ci/run). That is past the 30 minutes and 150 CPU-minutes that we aim at, and a machine with two cores would need about three and a half hours. The agreement row is more than half of it. It needs fifteen whole-modulator runs of 200 cycles on transistors, each with its own characterisation, because benches share no results. A coarser time step, looser tolerances and a lighter control block were tried and either cost accuracy or saved little (note ci-time-agreement). The agreement and function rows' whole-modulator records alone come to about 200 CPU-minutes at the measured cost of a cycle, so the 150 CPU-minutes can't be reached with these rows on this circuit. The run before the model rows took 17 minutes 40 seconds and 122 CPU-minutes. The accuracy of each bench is shown in the note bench-accuracy and the cost of the modulator bench in the note modulator-cpu-time.
 
 ## Tools
 

@@ -8,8 +8,8 @@ Every figure below comes from the last `signoff run` of each configuration and i
 
 | Configuration | Verdict | Commit | Report date (UTC) |
 |---|---|---|---|
-| signoff/pinsig.toml | OPEN | 32baf2a | 2026-12-24 06:40 |
-| signoff/integrator1.toml | PASS | 32baf2a | 2026-12-24 05:31 |
+| signoff/pinsig.toml | OPEN | 149cb37 | 2026-12-24 11:43 |
+| signoff/integrator1.toml | PASS | 149cb37 | 2026-12-24 10:46 |
 
 We use these tags:
 - extracted: in signoff/pinsig.toml the first integrator is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas. In signoff/integrator1.toml the kit cells inside the first integrator are extracted too.
@@ -26,7 +26,7 @@ We use these tags:
 
 ## Rows of signoff/pinsig.toml
 
-From signoff/pinsig.toml at commit 32baf2a, report of 2026-12-24 06:40 UTC. Where gives the corner, the sample or the input of the worst value.
+From signoff/pinsig.toml at commit 149cb37, report of 2026-12-24 11:43 UTC. Where gives the corner, the sample or the input of the worst value.
 
 | Row | Description | Limit | Worst | Unit | Where | Tag | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,6 +52,9 @@ From signoff/pinsig.toml at commit 32baf2a, report of 2026-12-24 06:40 UTC. Wher
 | decimator_hold_fast | Hold slack, fast library corner, 5% derate | at least 0 | 0.248 | ns | tt | flow | met |
 | int2_memory | Every second-integrator step against a2 u1 - b2 d, its mean offset removed | at most 0.05 | 0.004607 | FS | fast xin=0.0 | extracted | met on the schematic |
 | late_decision | First-integrator steps with d settling 0.8 ns after p1 falls at a 0.4 ns clock gap, against the same steps with d settled early | at most 0.02 | 0.00862 | FS | slow | extracted | met on the schematic |
+| loop_a1 | First-integrator input coefficient fitted from the transistor steps, against Cs1/Cf1 = 1/2 | at least 0.45, at most 0.55 | 0.50363 |  | fast | model | met on the schematic |
+| loop_a2 | Second-integrator input coefficient fitted from the transistor steps, against Cs2/Cf2 = 1/4 | at least 0.225, at most 0.275 | 0.23442 |  | slow | model | met on the schematic |
+| loop_b2 | Second-integrator feedback coefficient fitted from the transistor steps, against Cd2/Cf2 = 1/8 | at least 0.1125, at most 0.1375 | 0.1264 |  | fast | model | met on the schematic |
 
 Rows that are open, with the reason recorded for each:
 
@@ -70,11 +73,11 @@ Other checks of the same run:
 | reference | n/a | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog modulator judged by its own benches and a real-number SystemVerilog model, so it has no Liberty view |
 | rebuilt | n/a | no [[rebuilt]] view is listed |
 | goals | n/a | no [[goal]] has a bound |
-| faults | open | caught by spec:decimator_bench: 75 (at most 0) at tt; caught by spec:sleep_current: 2.2838 uA (at most 2) at fast; 3 values from 1.2562 to 2.2838, 1 outside; spec:sndr fails without the fault too, so it can catch nothing: list pinsig:faults:cd2_half_unit as pending until it passes |
+| faults | open | caught by spec:decimator_bench: 75 (at most 0) at tt; caught by spec:sleep_current: 2.2838 uA (at most 2) at fast; 3 values from 1.2562 to 2.2838, 1 outside; caught by spec:loop_b2: 0.062717 (at least 0.1125, at most 0.1375) at fast; 3 values from 0.062717 to 0.063757, 3 outside; spec:sndr fails without the fault too, so it can catch nothing: list pinsig:faults:cd2_half_unit as pending until it passes |
 
 ## Rows of signoff/integrator1.toml
 
-From signoff/integrator1.toml at commit 32baf2a, report of 2026-12-24 05:31 UTC. Where gives the corner, the sample or the input of the worst value.
+From signoff/integrator1.toml at commit 149cb37, report of 2026-12-24 10:46 UTC. Where gives the corner, the sample or the input of the worst value.
 
 | Row | Description | Limit | Worst | Unit | Where | Tag | Status |
 |---|---|---|---|---|---|---|---|
@@ -201,21 +204,30 @@ Each value of each run, as signoff recorded it in its table of values.
 | pinsig | int2_memory | fast xin=0.4 | 0.00449 | FS | extracted |
 | pinsig | int2_memory | fast xin=0.8 | 0.004057 | FS | extracted |
 | pinsig | late_decision | slow | 0.00862 | FS | extracted |
+| pinsig | loop_a1 | tt | 0.502986 |  | model |
+| pinsig | loop_a1 | slow | 0.501603 |  | model |
+| pinsig | loop_a1 | fast | 0.503626 |  | model |
+| pinsig | loop_a2 | tt | 0.24874 |  | model |
+| pinsig | loop_a2 | slow | 0.234422 |  | model |
+| pinsig | loop_a2 | fast | 0.259388 |  | model |
+| pinsig | loop_b2 | tt | 0.125558 |  | model |
+| pinsig | loop_b2 | slow | 0.123717 |  | model |
+| pinsig | loop_b2 | fast | 0.126397 |  | model |
 | integrator1 | charge_margin | tt | 4.5429 | ns | extracted |
 | integrator1 | charge_margin | slow | 2.0901 | ns | extracted |
 | integrator1 | charge_margin | fast | 5.3577 | ns | extracted |
 
 ## Plots
 
-Model output spectrum at the corner of the lowest SNDR (slow), 2^16 bits with a Hann window, from the sndr run folder of signoff/pinsig.toml at commit 32baf2a, report of 2026-12-24 06:40 UTC. Tag: model.
+Model output spectrum at the corner of the lowest SNDR (slow), 2^16 bits with a Hann window, from the sndr run folder of signoff/pinsig.toml at commit 149cb37, report of 2026-12-24 11:43 UTC. Tag: model.
 
 ![Model spectrum](datasheet_spectrum.png)
 
-First-integrator step deviation from the straight line across the input range, at tt, slow, fast, from the int1_linearity run folders of signoff/pinsig.toml at commit 32baf2a, report of 2026-12-24 06:40 UTC. The dashed lines are the limit. Tag: extracted.
+First-integrator step deviation from the straight line across the input range, at tt, slow, fast, from the int1_linearity run folders of signoff/pinsig.toml at commit 149cb37, report of 2026-12-24 11:43 UTC. The dashed lines are the limit. Tag: extracted.
 
 ![Step deviation](datasheet_linearity.png)
 
-First-integrator steps after enable against the steady-state step of the same DAC bit, at tt, slow, fast, from the wakeup run folders of signoff/pinsig.toml at commit 32baf2a, report of 2026-12-24 06:40 UTC. Steps that end after the vertical line must stay within the dashed lines. Tag: extracted.
+First-integrator steps after enable against the steady-state step of the same DAC bit, at tt, slow, fast, from the wakeup run folders of signoff/pinsig.toml at commit 149cb37, report of 2026-12-24 11:43 UTC. Steps that end after the vertical line must stay within the dashed lines. Tag: extracted.
 
 ![Wake-up steps](datasheet_wakeup.png)
 

@@ -67,6 +67,8 @@ The CPU time is that of ngspice with one thread, from two runs of each corner on
 
 U1_LOW is where the preset leaves u1, near ground. U1_HIGH is the highest output that the four up transfers reach (1.65 V at typical, the supply at fast), well above the 1.25 of the budget. u2 gets only three transfers in each group and is still moving after the last one, so U2_LOW and U2_HIGH are lower bounds on where u2 clips.
 
+The sndr bench prints the fitted A1, A2 and B2, and three own rows (loop_a1, loop_a2 and loop_b2) hold them within 10% of the capacitor ratios 1/2, 1/4 and 1/8. A whole unit more or less in any of the capacitors moves its coefficient by more than that. Cd2 drawn as half a unit takes B2 to 0.0638 at typical (`signoff sim signoff/pinsig.toml sndr --corner tt` on a patched copy of commit 1669c81 with the loop rows added), and the loop_b2 row is the one that catches that slip while the sndr row is open.
+
 ## Accuracy
 
 `signoff sim signoff/pinsig.toml int1_linearity` on commit 6951d5d (the same circuit) and the fitted INT1 on the same input groups compare as follows:

@@ -32,4 +32,4 @@ A coarser step costs accuracy that the rows can't spare. At 0.25 ns the second i
 
 Device bypass in the characterisation deck cut its CPU time from 218 s to 162 s at typical and moved each fitted term by less than one standard error, but the sndr figure moved from 61.64 to 60.82 dB with it, so the deck keeps full evaluation.
 
-The whole-modulator records that the rows fix are therefore the floor. At 241 s for 88 cycles, the agreement row's fifteen runs of 205 cycles come to about 8,400 s and the function rows' fifteen runs of 88 cycles to about 3,600 s, about 200 CPU-minutes together before any first-integrator bench, characterisation or fault. The target of 150 CPU-minutes can't be met by these benches on this circuit, and the run stays at about 470 CPU-minutes.
+The whole-modulator records that the rows fix are therefore the floor. At 241 s for 88 cycles, the agreement row's fifteen runs of 205 cycles come to about 8,400 s and the function rows' fifteen runs of 88 cycles to about 3,600 s, about 200 CPU-minutes together before any first-integrator bench, characterisation or fault. The target of 150 CPU-minutes can't be met by these benches on this circuit. The clean-clone run of .ci/run on commit 149cb37, with the loop coefficient rows and the second Cd2 fault, took 59 minutes 36 seconds and 412 CPU-minutes on 8 cores, with 54% of the folder time in the agreement row.
