@@ -24,12 +24,12 @@ We measured the whole-modulator deck again to see whether any lever left could b
 | 0.25 ns step | 88 cycles, two runs at once | 166 | dc_error 0.0185, int2_step_error 0.0078 |
 | 0.5 ns step | 88 cycles, two runs at once | 132 | dc_error 0.0245, int2_step_error 0.0167 |
 | deck as committed | 35 cycles, five runs at once | 66.7 | |
-| two clkbuf_16 of ctrl drawn as four single devices of the same width | 35 cycles, five runs at once | 62.1 | |
+| each clkbuf_16 of ctrl drawn as two inverters of single devices with the cell's total widths | 35 cycles, five runs at once | 62.1 | |
 | sequencer flip-flops clocked only until the wake-up count ends | 35 cycles, five runs at once | 68.9 | |
 | both, with the 0.5 ns step | 35 cycles, five runs at once | 47.1 | |
 
 A coarser step costs accuracy that the rows can't spare. At 0.25 ns the second integrator's step error doubles, which is the simulator's error and not the circuit's. At 0.5 ns the agreement reader found 159 of the 200 transfers, and the characterisation's first-integrator residual grew from 0.0016 to 0.014 units. Clocking the sequencer less saves nothing, because device bypass already skips the idle flip-flops. Merging the clock buffer's fingers saves 7%.
 
-Device bypass in the characterisation deck cut its CPU time from 218 s to 162 s at typical and moved each fitted term by less than one standard error, but the sndr figure moved from 61.64 to 60.82 dB with it, so the deck keeps full evaluation.
+Device bypass in the characterisation deck cut its CPU time from 218 s to 162 s at typical and moved the terms that we compared (CROSS1_C1, SAMPLE1_C3, A2 and B2) by up to about one standard error, but the sndr figure moved from 61.64 to 60.82 dB with it, so the deck keeps full evaluation.
 
 The whole-modulator records that the rows fix are therefore the floor. At 241 s for 88 cycles, the agreement row's fifteen runs of 205 cycles come to about 8,400 s and the function rows' fifteen runs of 88 cycles to about 3,600 s, about 200 CPU-minutes together before any first-integrator bench, characterisation or fault. The target of 150 CPU-minutes can't be met by these benches on this circuit. The clean-clone run of .ci/run on commit 149cb37, with the loop coefficient rows and the second Cd2 fault, took 59 minutes 36 seconds and 412 CPU-minutes on 8 cores, with 54% of the folder time in the agreement row.
