@@ -83,7 +83,7 @@ Each bench's time per run at typical, one ngspice thread, read from the run fold
 
 The faults check took 456 s more. It reruns the sleep bench and the sndr bench at each corner with their patches, and the decimator bench once.
 
-The whole clean-clone run took 59 minutes 36 seconds on 8 cores and 24,737 CPU-seconds (412 CPU-minutes, from `/usr/bin/time` around .ci/run). That is past the 30 minutes and 150 CPU-minutes that we aim at, and a machine with two cores would need about three and a half hours. The agreement row is more than half of it. It needs fifteen whole-modulator runs of 200 cycles on transistors, each with its own characterisation, because benches share no results. A coarser time step, looser tolerances and a lighter control block were tried and either cost accuracy or saved little (note ci-time-agreement). The agreement and function rows' whole-modulator records alone come to about 200 CPU-minutes at the measured cost of a cycle, so the 150 CPU-minutes can't be reached with these rows on this circuit. The run before the model rows took 17 minutes 40 seconds and 122 CPU-minutes. The accuracy of each bench is shown in the note bench-accuracy and the cost of the modulator bench in the note modulator-cpu-time.
+The whole clean-clone run took 59 minutes 36 seconds on 8 cores and 24,737 CPU-seconds (412 CPU-minutes, from `/usr/bin/time` around .ci/run). That is past the 30 minutes and 150 CPU-minutes that we aim at, and a machine with two cores would need about three and a half hours. A second clean-clone run, on commit fd336d0 with the machine otherwise idle, took 47 minutes 52 seconds and 19,557 CPU-seconds (326 CPU-minutes), with the same figures. The agreement row is more than half of it. It needs fifteen whole-modulator runs of 200 cycles on transistors, each with its own characterisation, because benches share no results. A coarser time step, looser tolerances and a lighter control block were tried and either cost accuracy or saved little (note ci-time-agreement). The agreement and function rows' whole-modulator records alone come to about 200 CPU-minutes at the measured cost of a cycle, so the 150 CPU-minutes can't be reached with these rows on this circuit. The run before the model rows took 17 minutes 40 seconds and 122 CPU-minutes. The accuracy of each bench is shown in the note bench-accuracy and the cost of the modulator bench in the note modulator-cpu-time.
 
 ## Tools
 
