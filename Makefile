@@ -31,13 +31,14 @@ stimulus:
 	$(PYTHON) meas/stimulus.py
 
 # TYPICAL RUN
-# The whole modulator on transistors at typical, at the five DC inputs of the function row.
-typ: netlists
+# The agreement bench's transistor side: the whole modulator on transistors at typical, 200 cycles from
+# reset at each of the five DC inputs of the function rows, five runs side by side.
+typ: netlists build/layout/integrator1.gds
 	$(SIGNOFF) sim $(CONFIG) modulator --corner tt
 
 # CORNER RUNS
 # The same at slow and fast. int1_step at slow also runs the fixed-seed mismatch samples of its row.
-corners: netlists
+corners: netlists build/layout/integrator1.gds
 	$(SIGNOFF) sim $(CONFIG) modulator --corner slow
 	$(SIGNOFF) sim $(CONFIG) modulator --corner fast
 	$(SIGNOFF) sim $(CONFIG) int1_step --corner slow

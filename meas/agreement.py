@@ -10,6 +10,35 @@ from spectrum import read_model_output
 from transfers import MeasureError
 
 CYCLES = 200
+INPUTS = (-0.8, -0.4, 0.0, 0.4, 0.8)
+
+
+def label(xin):
+    """Suffix of an input's own figure names: -0.8 gives n08, 0.4 gives p04, 0 gives 0."""
+    if xin == 0:
+        return "0"
+    return ("n" if xin < 0 else "p") + f"{abs(xin):.1f}".replace(".", "")
+
+
+def worst_of_inputs(values, count=len(INPUTS)):
+    """The largest magnitude of exactly count finite values, one for each input."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (count,):
+        raise MeasureError(f"{values.size} values for the worst of {count} inputs")
+    if not np.isfinite(values).all():
+        raise MeasureError("an input has no finite figure")
+    return float(np.max(np.abs(values)))
+
+
+def transistor_figures(path, vdd, xin, cycles=CYCLES):
+    """Input estimate, its error against xin and the second integrator's step error of one whole-modulator
+    run."""
+    found = modulator.record_transfers(transient(path), vdd)
+    value = modulator.estimate(found["u1"], found["d"], found["u1_start"], cycles)
+    memory = modulator.second_integrator_error(found["opened1"], found["sampled"], found["d"], found["opened2"],
+                                               found["u2"])
+    return {"transistor_estimate": value, "dc_error": abs(value - xin), "int2_step_error": memory,
+            "transfers": len(found["u1"])}
 
 
 def transistor_estimate(path, vdd, cycles=CYCLES):

@@ -149,6 +149,36 @@ def collect_rows(config, run):
     return found
 
 
+# STATUS
+# signoff says "on the schematic" for every row of a models configuration, even where the drawn first
+# integrator is simulated from its extraction, so the datasheet states what each run really simulated.
+SIGNOFF_STATUS = re.compile(r"^(met|missed|measured|not measured)(?: on the schematic)?( \(stretch\))?$")
+NETLIST_WORDS = {"pinsig": "integrator1 extracted, the other blocks from their schematics",
+                 "integrator1": "integrator1 extracted with its kit cells"}
+
+
+def status(text, row_tag, config_name, pending=False):
+    """One status for a row: the verdict with what was simulated, in place of signoff's wording."""
+    found = SIGNOFF_STATUS.match(text)
+    if not found:
+        raise DatasheetError(f"unknown row status '{text}' in the table of {config_name}")
+    verdict, stretch = found[1], found[2] or ""
+    netlists = NETLIST_WORDS.get(config_name, "the blocks from their schematics")
+    if verdict == "not measured" or row_tag in LOGIC_TAGS.values():
+        words = verdict
+    elif row_tag == "extracted":
+        words = f"{verdict}, {netlists}"
+    elif row_tag == "schematic":
+        words = f"{verdict}, every block from its schematic"
+    elif row_tag == "model":
+        words = f"{verdict} in the model fitted at each corner to {netlists}"
+    elif row_tag.startswith("model against"):
+        words = f"{verdict}, model against transistors with {netlists}"
+    else:
+        raise DatasheetError(f"unknown tag '{row_tag}'")
+    return words + stretch + (", pending" if pending else "")
+
+
 def worst(values, spec):
     """The value farthest to the failing side of its limit: the lowest under a min, else the highest."""
     if not values:
@@ -199,10 +229,31 @@ def noise_figures(run):
     """fit_noise_* figures that the fit printed in each sndr run, by run folder."""
     found = {}
     for folder in sorted((run["folder"] / "spec" / "sndr").glob("*")):
-        text = "".join(log.read_text() for log in (folder / "run.log", folder / "post.log", folder / "command.log") if log.is_file())
+        text = run_logs(folder)
         pairs = re.findall(r"^(fit_noise_\w+|fit_detector\d_uv)\s*=\s*(\S+)", text, re.M)
         if pairs:
             found[folder.name] = {name: float(value) for name, value in pairs}
+    return found
+
+
+INPUT_FIGURES = ("transistor_estimate", "model_estimate", "dc_error", "estimate_error", "power_mw", "int2_step_error")
+INPUT_LABELS = {"n08": -0.8, "n04": -0.4, "0": 0.0, "p04": 0.4, "p08": 0.8}
+
+
+def run_logs(folder):
+    return "".join(log.read_text() for log in (folder / "run.log", folder / "post.log", folder / "command.log") if log.is_file())
+
+
+def input_figures(run):
+    """Each input's own figures that the agreement bench printed, by run folder and input."""
+    found = {}
+    pattern = rf"^({'|'.join(INPUT_FIGURES)})_({'|'.join(INPUT_LABELS)})\s*=\s*(\S+)\s*$"
+    for folder in sorted((run["folder"] / "spec" / "agreement").glob("*")):
+        for name, label, value in re.findall(pattern, run_logs(folder), re.M):
+            try:
+                found.setdefault(folder.name, {}).setdefault(INPUT_LABELS[label], {})[name] = float(value)
+            except ValueError:
+                raise DatasheetError(f"{folder}: {name}_{label} = '{value}' is not a number") from None
     return found
 
 
@@ -262,6 +313,7 @@ def collect(root):
     main = sheet["configs"][0]
     sheet["spectrum"] = spectrum_source(main["rows"], main["run"])
     sheet["noise"] = noise_figures(main["run"])
+    sheet["inputs"] = input_figures(main["run"])
     sheet["parameters"] = model_parameters(main["rows"], main["run"])
     sheet["linearity"] = corner_runs(main["rows"], main["run"], main["config"], "linearity", "int1_linearity",
                                      ["int1_linearity.raw", "int1_calibration.raw"])
@@ -374,7 +426,8 @@ def render(sheet):
                   f"From {run_words(entry)}. Where gives the corner, the sample or the input of the worst value.", ""]
         lines += table(["Row", "Description", "Limit", "Worst", "Unit", "Where", "Tag", "Status"],
                        [[row["name"], row["line"]["Row"], row["line"]["Limit"], row["line"]["Worst"] or "none",
-                         row["line"]["Unit"], row["line"]["Where"], row["tag"], row["line"]["Status"]]
+                         row["line"]["Unit"], row["line"]["Where"], row["tag"],
+                         status(row["line"]["Status"], row["tag"], entry["config"]["name"], bool(row["pending"]))]
                         for row in entry["rows"]])
         pending = [row for row in entry["rows"] if row["pending"]]
         if pending:
@@ -389,6 +442,18 @@ def render(sheet):
         if others:
             lines += ["", "Other figures of the same run:", ""]
             lines += table(["Figure", "Value"], [[name, f"{value:.6g}"] for name, value in others.items()])
+
+    lines += ["", "## Whole modulator at each input", ""]
+    if sheet["inputs"]:
+        lines += ["The agreement bench runs the whole modulator on transistors for 200 cycles from reset at each "
+                  "DC input, and the fitted model at the same input. The function, active_power, agreement and "
+                  f"int2_memory rows take the worst of the five. From the agreement run folders of {run_words(main)}.", ""]
+        lines += table(["Corner", "Input (FS)", "Transistor estimate", "Model estimate", "dc_error (FS)",
+                        "estimate_error (FS)", "power_mw", "int2_step_error (FS)"],
+                       [[where, f"{xin:g}", *(f"{figures[name]:.4f}" if name in figures else "none" for name in INPUT_FIGURES)]
+                        for where, inputs in sheet["inputs"].items() for xin, figures in sorted(inputs.items())])
+    else:
+        lines += ["The agreement runs of this run printed no figure of a single input."]
 
     lines += ["", "## Every value", "",
               "Each value of each run, as signoff recorded it in its table of values.", ""]

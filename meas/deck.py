@@ -4,6 +4,7 @@ includes are inlined, less every subcircuit that the netlist already defines."""
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
@@ -100,15 +101,27 @@ def compose(deck, header, netlist, params=None):
 
 def run(deck, folder, name, params=None, timeout=3600):
     """Write and run one composed deck in folder with one ngspice thread; the log is NAME.log."""
+    return run_timed(deck, folder, name, params, timeout)[0]
+
+
+def run_timed(deck, folder, name, params=None, timeout=3600):
+    """As run, and also the CPU seconds of this ngspice process alone, so that runs side by side in threads
+    are each counted once."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     text = compose(deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], params)
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                timeout=timeout)
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
     output = (folder / f"{name}.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
-        raise DeckError(f"ngspice failed on {name}.sp, see {folder / (name + '.log')}")
-    return output
+    if process.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE):
+        raise DeckError(f"ngspice failed on {name}.sp (exit {process.returncode}), see {folder / (name + '.log')}")
+    return output, usage.ru_utime + usage.ru_stime

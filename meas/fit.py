@@ -39,10 +39,8 @@ class FitError(Exception):
 def simulate(source, folder, name):
     """Composes source at the command bench's corner and runs it in folder as NAME.sp. Returns the CPU
     seconds of ngspice and its log; any simulator error raises DeckError."""
-    before = os.times()
-    log = deck.run(source, folder, name)
-    after = os.times()
-    return (after.children_user - before.children_user) + (after.children_system - before.children_system), log
+    log, cpu = deck.run_timed(source, folder, name)
+    return cpu, log
 
 
 # RECORDS

@@ -18,7 +18,7 @@ PINSIG = {"charge_margin": corners("tt", "slow", "fast", value=2.5),
           "linearity": [("tt", 0.6), ("slow", 1.04), ("fast", 0.97)],
           "wakeup": corners("tt", "slow", "fast", value=0.9),
           "sndr": [("tt", 63.1), ("slow", 61.2), ("fast", 62.4)],
-          "agreement": corners("tt xin=0.4", "slow xin=0.4", value=0.004),
+          "agreement": corners("tt", "slow", value=0.004),
           "decimator_bench": corners("tt", value=0)}
 INTEGRATOR1 = {"charge_margin": corners("tt", "slow", "fast", value=2.1)}
 
@@ -65,6 +65,21 @@ def test_tag_follows_the_drawn_cell():
         datasheet.tag("int1_step", "guessed", True)
 
 
+def test_status_says_what_was_simulated():
+    # signoff's "met on the schematic" beside the tag "extracted" read as two opposite claims
+    assert datasheet.status("met on the schematic", "extracted", "pinsig") == \
+        "met, integrator1 extracted, the other blocks from their schematics"
+    assert datasheet.status("missed on the schematic", "extracted", "pinsig", pending=True) == \
+        "missed, integrator1 extracted, the other blocks from their schematics, pending"
+    assert datasheet.status("missed on the schematic (stretch)", "model", "pinsig").startswith("missed in the model")
+    assert datasheet.status("met", "RTL", "pinsig") == "met"
+    assert "on the schematic" not in datasheet.status("met on the schematic", "model against extracted", "pinsig")
+    with pytest.raises(DatasheetError, match="unknown row status"):
+        datasheet.status("passed somewhere", "extracted", "pinsig")
+    with pytest.raises(DatasheetError, match="unknown tag"):
+        datasheet.status("met", "guessed", "pinsig")
+
+
 def test_document_names_runs_and_figures(root):
     sheet = datasheet.collect(root)
     text = datasheet.render(sheet)
@@ -77,6 +92,19 @@ def test_document_names_runs_and_figures(root):
     assert "| tt | 0.00075 | 0.00045 |" in text
     assert "- sndr: not built" not in text
     assert "| NOISE_DETECTOR1 | 0.0002 | 0.0004 | 0.0004 |" in text
+
+
+def test_each_input_of_the_agreement_runs_is_shown(root):
+    folder = root / "build" / "signoff" / "pinsig" / "spec" / "agreement" / "tt"
+    (folder / "run.log").write_text("dc_error_n08 = 0.0213\npower_mw_n08 = 1.702\nmodel_estimate_p04 = 0.391\n"
+                                    "dc_error = 0.0213\n")
+    sheet = datasheet.collect(root)
+    assert sheet["inputs"] == {"tt": {-0.8: {"dc_error": 0.0213, "power_mw": 1.702}, 0.4: {"model_estimate": 0.391}}}
+    text = datasheet.render(sheet)
+    assert "| tt | -0.8 | none | none | 0.0213 | none | 1.7020 | none |" in text
+    (folder / "run.log").write_text("dc_error_p08 = nan?\n")
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.collect(root)
 
 
 def test_missing_parameters_fail(root):

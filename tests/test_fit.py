@@ -165,3 +165,15 @@ def test_simulator_error_fails(tmp_path, monkeypatch, script):
     (tmp_path / "deck.sp").write_text("title\n.end\n")
     with pytest.raises(deck.DeckError):
         fit.simulate(tmp_path / "deck.sp", tmp_path / "run", "deck")
+
+
+def test_simulation_time_is_the_run_alone(tmp_path, monkeypatch):
+    # Runs side by side in threads must each count only their own ngspice process.
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.sp"))
+    (tmp_path / "header.sp").write_text("* header\n")
+    (tmp_path / "cells.sp").write_text("* cells\n")
+    (tmp_path / "deck.sp").write_text("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n")
+    cpu, log = fit.simulate(tmp_path / "deck.sp", tmp_path / "run", "deck")
+    assert "v(b) = 5.000000e-01" in log
+    assert 0 < cpu < 30
