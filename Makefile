@@ -8,7 +8,7 @@ CONFIG := signoff/pinsig.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists stimulus typ corners crossings overload layout layout-gds model sndr overload-model decimator decimator-flow test datasheet clean
+.PHONY: all netlists stimulus typ corners crossings overload blocks layout layout-gds model sndr overload-model decimator decimator-flow test datasheet clean
 
 all: netlists
 
@@ -62,6 +62,24 @@ overload: netlists
 	status=0; for corner in slow fast; do \
 	    echo "== overload $$corner"; $(RUN_CORNER) bench/overload.sp $$corner --out build/overload/$$corner --post meas/overload.py || status=1; \
 	done; exit $$status
+
+# BLOCK DECKS
+# Every deck of bench/blocks at typical, slow and fast (doc/blocks.md). A run fails when ngspice fails, when
+# one of its measures fails or prints nothing, or when its failures figure is not 0. The ngspice CPU time of
+# every run is added up at the end.
+BLOCKS := ctrl_sequence isrc_charge isrc_static latch_decide zcd_delay
+
+blocks: netlists
+	@status=0; total=0; for deck in $(BLOCKS); do for corner in tt slow fast; do \
+	    out=build/blocks/$$deck/$$corner; rm -rf $$out; mkdir -p $$out; echo "== $$deck $$corner"; \
+	    $(RUN_CORNER) bench/blocks/$$deck.sp $$corner --out $$out >$$out/figures.txt; result=$$?; \
+	    grep -E '^[a-z][a-z0-9_]* = ' $$out/figures.txt; \
+	    if [ $$result -ne 0 ]; then status=1; \
+	    elif grep -q -e 'failed!' -e '^Error' $$out/run.log; then echo "$$deck at $$corner: a measure failed"; status=1; \
+	    elif grep -qE '^[a-z][a-z0-9_]* = *$$' $$out/figures.txt; then echo "$$deck at $$corner: a figure is empty"; status=1; \
+	    elif grep '^failures = ' $$out/figures.txt | grep -qv '^failures = 0$$'; then echo "$$deck at $$corner: checks failed"; status=1; fi; \
+	    total=$$(awk -v total=$$total '/^ngspice_cpu_s = / { total += $$3 } END { print total }' $$out/figures.txt); \
+	done; done; echo "blocks_cpu_s = $$total"; exit $$status
 
 # LONG SPECTRUM
 # The sndr bench at one corner (fit, then 2^16 cycles of the model), and the spectrum's PNG. The plot

@@ -4,6 +4,7 @@ the schematic netlists of build/xschem and the hd cell library, then the deck's 
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -69,8 +70,11 @@ def main():
     text, vdd = deck(args.deck, args.corner)
     (out / "run.sp").write_text(text)
     (out / ".spiceinit").write_text(SPICEINIT)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(out / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     logged = (out / "run.log").read_text()
     if result.returncode or "error" in logged.lower() and "fatal" in logged.lower():
         print(f"{args.deck} at {args.corner}: ngspice failed, see {out / 'run.log'}", file=sys.stderr)
@@ -78,6 +82,7 @@ def main():
     for line in logged.splitlines():
         if " = " in line and not line.startswith((" ", "\t")):
             print(line)
+    print(f"ngspice_cpu_s = {cpu:.1f}")
     if args.post:
         env = dict(os.environ, SIGNOFF_DIR=str(out.resolve()), SIGNOFF_VDD=str(vdd))
         post = subprocess.run([sys.executable, str(ROOT / args.post)], cwd=ROOT / "meas", env=env)

@@ -1,29 +1,34 @@
-ctrl_sequence: enable, reset sequencing, overload reset and sleep current
+ctrl_sequence: enable, wake-up reset, overload reset, rst and sleep current
+
+.param period=20n
+.csparam period=20n
 
 * SUPPLIES
 vdut vddd 0 {vdd}
 
 * CLOCKS
-* p1 is high from 0.55 to 10.05 ns of every 20 ns, p2 from 10.55 to 20.05 ns
-vp1 p1s 0 pulse(0 {vdd} 0.5n 100p 100p 9.4n 20n)
+* p1 is high from 0.55 to 10.05 ns of every cycle, p2 from 10.55 to 20.05 ns
+vp1 p1s 0 pulse(0 {vdd} 0.5n 100p 100p 9.4n {period})
 rp1 p1s p1 50
-vp2 p2s 0 pulse(0 {vdd} 10.5n 100p 100p 9.4n 20n)
+vp2 p2s 0 pulse(0 {vdd} 10.5n 100p 100p 9.4n {period})
 rp2 p2s p2 50
 
 * CONTROLS
-* en rises in p2 at 315 ns and falls in p2 at 835 ns, rst pulses in mid-cycle
-ven ens 0 pwl(0 0 315n 0 315.1n {vdd} 835n {vdd} 835.1n 0)
+* en rises in p2 of cycle 15, falls in p2 of cycle 41 and rises again in p2 of cycle 50.
+* rst is a pulse from mid-p2 of cycle 32 to p1 of cycle 33.
+ven ens 0 pwl(0 0 {15.75*period} 0 {15.75*period+0.1n} {vdd} {41.75*period} {vdd} {41.75*period+0.1n} 0
++ {50.75*period} 0 {50.75*period+0.1n} {vdd})
 ren ens en 50
-vrst rsts 0 pwl(0 0 650.3n 0 650.4n {vdd} 663.7n {vdd} 663.8n 0)
+vrst rsts 0 pwl(0 0 {32.5*period+0.3n} 0 {32.5*period+0.4n} {vdd} {33.15*period+0.7n} {vdd} {33.15*period+0.8n} 0)
 rrst rsts rst 50
 
 * OVERLOAD FLAGS
-* each flag moves 0.3 ns after its phase ends: a single ovf1 sampled at 470 ns,
-* then ovf2 sampled at 570 ns and ovf1 at 590 ns, two in a row
-vovf1 ovf1s 0 pwl(0 0 460.3n 0 460.4n {vdd} 480.3n {vdd} 480.4n 0
-+ 580.3n 0 580.4n {vdd} 600.3n {vdd} 600.4n 0)
+* Each flag moves 0.3 ns after its integrator's phase ends and is sampled at the next fall of p1:
+* a single ovf1 sampled in cycle 23, then ovf2 in cycle 28 and ovf1 in cycle 29, two in a row.
+vovf1 ovf1s 0 pwl(0 0 {23*period+0.3n} 0 {23*period+0.4n} {vdd} {24*period+0.3n} {vdd} {24*period+0.4n} 0
++ {29*period+0.3n} 0 {29*period+0.4n} {vdd} {30*period+0.3n} {vdd} {30*period+0.4n} 0)
 rovf1 ovf1s ovf1 50
-vovf2 ovf2s 0 pwl(0 0 550.3n 0 550.4n {vdd} 570.3n {vdd} 570.4n 0)
+vovf2 ovf2s 0 pwl(0 0 {27.5*period+0.3n} 0 {27.5*period+0.4n} {vdd} {28.5*period+0.3n} {vdd} {28.5*period+0.4n} 0)
 rovf2 ovf2s ovf2 50
 
 x1 p1 p2 en rst ovf1 ovf2 p1g p2g sleep irst vddd 0 ctrl
@@ -36,61 +41,129 @@ cirst irst 0 100f
 
 .control
 save v(vddd) v(p1g) v(p2g) v(sleep) v(irst) i(vdut)
-tran 50p 1100n
+let stop = 58 * period
+tran 50p $&stop
 let vh = v(vddd)[0] / 2
+let high = 0.9 * v(vddd)[0]
+
+* Every edge of irst must follow the clock or pin edge that causes it within a tenth of a cycle.
+let late = 0.1
+let p1_fall = 10.05e-9
 let failures = 0
 
-* FIRST SLEEP
-meas tran irst_s1 find v(irst) at=300n
-meas tran sleep_s1 find v(sleep) at=300n
-meas tran p1g_s1 max v(p1g) from=50n to=314n
-meas tran p2g_s1 max v(p2g) from=50n to=314n
-let failures = failures + (irst_s1 lt vh) + (sleep_s1 lt vh) + (p1g_s1 gt 0.2) + (p2g_s1 gt 0.2)
+* ASLEEP BEFORE EN
+let t_check = 15 * period
+let t_from = 2.5 * period
+let t_to = 15.7 * period
+meas tran irst_asleep find v(irst) at=$&t_check
+meas tran sleep_asleep find v(sleep) at=$&t_check
+meas tran p1g_asleep max v(p1g) from=$&t_from to=$&t_to
+meas tran p2g_asleep max v(p2g) from=$&t_from to=$&t_to
+let asleep_errors = (irst_asleep lt vh) + (sleep_asleep lt vh) + (p1g_asleep gt 0.2) + (p2g_asleep gt 0.2)
+echo "asleep_errors = $&asleep_errors"
+let failures = failures + asleep_errors
 
-* RELEASE AFTER EN
-* expected on the falling edge of p1 at 430.05 ns
-meas tran trel when v(irst)=$&vh fall=1 td=320n
-let irst_release_ns = 1e9 * (trel - 315.05e-9)
-echo "irst_release_ns = $&irst_release_ns"
-let failures = failures + (trel lt 430.05e-9) + (trel gt 431.5e-9)
-meas tran sleep_run find v(sleep) at=500n
-meas tran p1g_run find v(p1g) at=505n
-meas tran p2g_run find v(p2g) at=515n
-let failures = failures + (sleep_run gt vh) + (p1g_run lt 1.8 * vh) + (p2g_run lt 1.8 * vh)
+* WAKE-UP RELEASE
+* en rises in p2, so irst must fall on the fifth fall of p1 after the synchroniser's two rises of p1
+let t_en = 15.75 * period + 0.05e-9
+meas tran t_release when v(irst)=$&vh fall=1 td=$&t_en
+let release_cycles = (t_release - t_en) / period
+echo "release_cycles = $&release_cycles"
+let failures = failures + (release_cycles lt 5.75) + (release_cycles gt (5.75 + late))
+
+* RUNNING
+let t_sleep = 25 * period
+let t_p1 = 25.25 * period
+let t_p2 = 25.75 * period
+meas tran sleep_running find v(sleep) at=$&t_sleep
+meas tran p1g_running find v(p1g) at=$&t_p1
+meas tran p2g_running find v(p2g) at=$&t_p2
+let running_errors = (sleep_running gt vh) + (p1g_running lt high) + (p2g_running lt high)
+echo "running_errors = $&running_errors"
+let failures = failures + running_errors
 
 * SINGLE FLAG
-meas tran irst_single max v(irst) from=432n to=585n
-let failures = failures + (irst_single gt vh)
+let t_from = 21.75 * period + 0.05e-9 + late * period
+let t_to = 29.25 * period
+meas tran irst_single max v(irst) from=$&t_from to=$&t_to
+let single_flag_errors = irst_single gt vh
+echo "single_flag_errors = $&single_flag_errors"
+let failures = failures + single_flag_errors
 
 * TWO FLAGS IN A ROW
-* reset from the p1 edge at 590.05 ns to the one at 610.05 ns
-meas tran tovl_on when v(irst)=$&vh rise=1 td=560n
-meas tran tovl_off when v(irst)=$&vh fall=1 td=595n
-let ovl_pulse_ns = 1e9 * (tovl_off - tovl_on)
-echo "ovl_pulse_ns = $&ovl_pulse_ns"
-let failures = failures + (tovl_on lt 590.05e-9) + (tovl_on gt 591.5e-9)
-let failures = failures + (tovl_off lt 610.05e-9) + (tovl_off gt 611.5e-9)
-meas tran irst_after max v(irst) from=612n to=650n
-let failures = failures + (irst_after gt vh)
+* irst must be high for exactly the cycle that follows the second sampled flag
+let t_on = 29 * period + p1_fall
+let t_off = 30 * period + p1_fall
+let t_from = 28.5 * period
+meas tran t_overload_on when v(irst)=$&vh rise=1 td=$&t_from
+meas tran t_overload_off when v(irst)=$&vh fall=1 td=$&t_on
+let overload_start_cycles = (t_overload_on - t_on) / period
+let overload_end_cycles = (t_overload_off - t_off) / period
+let overload_cycles = (t_overload_off - t_overload_on) / period
+echo "overload_start_cycles = $&overload_start_cycles"
+echo "overload_end_cycles = $&overload_end_cycles"
+echo "overload_cycles = $&overload_cycles"
+let failures = failures + (overload_start_cycles lt 0) + (overload_start_cycles gt late)
+let failures = failures + (overload_end_cycles lt 0) + (overload_end_cycles gt late)
 
 * RST
-* irst follows rst both ways through the or3b, and the sequence is not restarted
-meas tran irst_rst find v(irst) at=652n
-meas tran trel_rst when v(irst)=$&vh fall=1 td=655n
-meas tran irst_seq max v(irst) from=666n to=830n
-let failures = failures + (irst_rst lt vh) + (trel_rst lt 663.75e-9) + (trel_rst gt 665.0e-9) + (irst_seq gt vh)
+* rst asserts irst at once, releases it at once and leaves the wake-up sequence alone
+let t_rst_on = 32.5 * period + 0.35e-9
+let t_rst_off = 33.15 * period + 0.75e-9
+let t_from = 30 * period + p1_fall + late * period
+let t_to = t_rst_on
+meas tran irst_before_rst max v(irst) from=$&t_from to=$&t_to
+let t_from = t_rst_on - 0.1 * period
+meas tran t_rst_assert when v(irst)=$&vh rise=1 td=$&t_from
+meas tran t_rst_release when v(irst)=$&vh fall=1 td=$&t_rst_on
+let rst_assert_cycles = (t_rst_assert - t_rst_on) / period
+let rst_release_cycles = (t_rst_release - t_rst_off) / period
+echo "rst_assert_cycles = $&rst_assert_cycles"
+echo "rst_release_cycles = $&rst_release_cycles"
+let failures = failures + (irst_before_rst gt vh)
+let failures = failures + (rst_assert_cycles lt 0) + (rst_assert_cycles gt late)
+let failures = failures + (rst_release_cycles lt 0) + (rst_release_cycles gt late)
+let t_from = t_rst_off + late * period
+let t_to = 41.75 * period
+meas tran irst_after_rst max v(irst) from=$&t_from to=$&t_to
+let restart_errors = irst_after_rst gt vh
+echo "restart_errors = $&restart_errors"
+let failures = failures + restart_errors
 
-* SECOND SLEEP
-meas tran irst_s2 find v(irst) at=837n
-meas tran sleep_s2 find v(sleep) at=837n
-meas tran p1g_s2 max v(p1g) from=845n to=1100n
-meas tran p2g_s2 max v(p2g) from=845n to=1100n
-let failures = failures + (irst_s2 lt vh) + (sleep_s2 lt vh) + (p1g_s2 gt 0.2) + (p2g_s2 gt 0.2)
-echo "failures = $&failures"
+* ASLEEP AFTER EN FALLS
+let t_en_off = 41.75 * period + 0.05e-9
+meas tran t_sleep_reset when v(irst)=$&vh rise=1 td=$&t_en_off
+let sleep_reset_cycles = (t_sleep_reset - t_en_off) / period
+echo "sleep_reset_cycles = $&sleep_reset_cycles"
+let failures = failures + (sleep_reset_cycles lt 0) + (sleep_reset_cycles gt late)
+let t_check = 50 * period
+let t_from = 42.25 * period
+let t_to = 50.7 * period
+meas tran irst_asleep_again find v(irst) at=$&t_check
+meas tran sleep_asleep_again find v(sleep) at=$&t_check
+meas tran p1g_asleep_again max v(p1g) from=$&t_from to=$&t_to
+meas tran p2g_asleep_again max v(p2g) from=$&t_from to=$&t_to
+let asleep_again_errors = (irst_asleep_again lt vh) + (sleep_asleep_again lt vh)
+let asleep_again_errors = asleep_again_errors + (p1g_asleep_again gt 0.2) + (p2g_asleep_again gt 0.2)
+echo "asleep_again_errors = $&asleep_again_errors"
+let failures = failures + asleep_again_errors
+
+* WAKE-UP AFTER SLEEP
+let t_en_again = 50.75 * period + 0.05e-9
+meas tran t_release_again when v(irst)=$&vh fall=1 td=$&t_en_again
+let release_again_cycles = (t_release_again - t_en_again) / period
+echo "release_again_cycles = $&release_again_cycles"
+let failures = failures + (release_again_cycles lt 5.75) + (release_again_cycles gt (5.75 + late))
 
 * SLEEP CURRENT
-meas tran isleep avg i(vdut) from=900n to=1100n
+* The clocks keep running in sleep, and the block alone must stay inside the 2 uA of the power-down row.
+let t_from = 43 * period
+let t_to = 50.5 * period
+meas tran isleep avg i(vdut) from=$&t_from to=$&t_to
 let isleep_na = -1e9 * isleep
 echo "isleep_na = $&isleep_na"
+let failures = failures + (isleep_na gt 2000)
+
+echo "failures = $&failures"
 .endc
 .end

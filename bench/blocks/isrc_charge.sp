@@ -35,8 +35,8 @@ xcf1b vx_full out_full sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 xcs1 vx_full vmid sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 * detector gate, switch junctions and wire, estimated
 cvx_full vx_full 0 45f
-xcs2a vcmx out_full sky130_fd_pr__cap_mim_m3_1 W=3.35 L=3.35 MF=1
-xcs2b vcmx out_full sky130_fd_pr__cap_mim_m3_1 W=3.35 L=3.35 MF=1
+xcs2a vcmx out_full sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
+xcs2b vcmx out_full sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
 cwire_full out_full 0 20f
 xmpreset_full out_full preset 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -48,8 +48,8 @@ xcf1d vx_small out_small sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 xcs1s vx_small vmid sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
 * detector gate, switch junctions and wire, estimated
 cvx_small vx_small 0 45f
-xcs2c vcmx out_small sky130_fd_pr__cap_mim_m3_1 W=3.35 L=3.35 MF=1
-xcs2d vcmx out_small sky130_fd_pr__cap_mim_m3_1 W=3.35 L=3.35 MF=1
+xcs2c vcmx out_small sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
+xcs2d vcmx out_small sky130_fd_pr__cap_mim_m3_1 W=5.4 L=5.4 MF=1
 cwire_small out_small 0 20f
 xmpreset_small out_small preset 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

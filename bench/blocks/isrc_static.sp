@@ -96,6 +96,10 @@ alter vsleep dc=0
 op
 let isleep_na = abs(i(vblock)) * 1e9
 echo "isleep_na = $&isleep_na"
+
+* The block alone must stay inside the 2 uA of the power-down row.
+let failures = isleep_na gt 2000
+echo "failures = $&failures"
 .endc
 
 .end

@@ -22,17 +22,13 @@ rinp inps inp 50
 x1 inp inn clk d db vddd 0 latch
 
 * OUTPUT LOADS
+* d drives both samplers' DAC logic and the output buffer, db only its wire
 xld1 d 0 0 vddl vddl nd1 sky130_fd_sc_hd__inv_1
 xld2 d 0 0 vddl vddl nd2 sky130_fd_sc_hd__inv_1
 xld3 d vddl 0 0 vddl vddl nd3 sky130_fd_sc_hd__nand2_1
 xld4 d vddl 0 0 vddl vddl nd4 sky130_fd_sc_hd__nand2_1
 xld5 d 0 0 vddl vddl nd5 sky130_fd_sc_hd__buf_4
 cwd d 0 15f
-xlb1 db 0 0 vddl vddl nb1 sky130_fd_sc_hd__inv_1
-xlb2 db 0 0 vddl vddl nb2 sky130_fd_sc_hd__inv_1
-xlb3 db vddl 0 0 vddl vddl nb3 sky130_fd_sc_hd__nand2_1
-xlb4 db vddl 0 0 vddl vddl nb4 sky130_fd_sc_hd__nand2_1
-xlb5 db 0 0 vddl vddl nb5 sky130_fd_sc_hd__buf_4
 cwdb db 0 15f
 
 * KICKBACK
@@ -58,10 +54,23 @@ let delay_big_ns = 1e9 * max(tbr, tbf)
 echo "delay_ns = $&delay_ns"
 echo "delay_big_ns = $&delay_big_ns"
 
+* DECISIONS
+* d read late in each hold phase must follow the sign of the pattern, including the 1 mV steps
+let wrong_decisions = 0
+let expected = vector(9) % 2
+let cycle = 0
+while cycle < 9
+  let t_read = cycle * 20e-9 + 18e-9
+  meas tran d_read find v(d) at=$&t_read
+  let wrong_decisions = wrong_decisions + ((d_read gt vh) ne expected[cycle])
+  let cycle = cycle + 1
+end
+echo "wrong_decisions = $&wrong_decisions"
+
 * HOLD
-* d must stay put through the next reset phase
-meas tran dlow max v(d) from=131n to=150n
-meas tran dhigh min v(d) from=151n to=170n
+* d must stay put through the next reset phase, read from 5 ns after its decision to the next one
+meas tran dlow max v(d) from=135n to=150n
+meas tran dhigh min v(d) from=155n to=170n
 let hold_mv = 1e3 * max(dlow, 2 * vh - dhigh)
 echo "hold_mv = $&hold_mv"
 
@@ -83,5 +92,6 @@ echo "kick_mv = $&kick_mv"
 meas tran iavg avg i(vdut) from=100n to=180n
 let iavg_ua = -1e6 * iavg
 echo "iavg_ua = $&iavg_ua"
+echo "failures = $&wrong_decisions"
 .endc
 .end

@@ -1,18 +1,17 @@
 zcd delay, trip point, recovery, en gating and kick
 
 * LOADS
-* z: kill switch, transfer NMOS pair, kill-path PMOS, int_ctrl gate and flop
-* zb: transfer PMOS pair
+* the first detector's own: z drives the sampler1 S switch, the charge source's kill
+* switch, int_ctrl's and4 and flop and the sampler2 S1 driver, zb the S switch's PMOS
 .subckt zload z zb vdd vss vcm
-Xkn1 vcm z vcm vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1
-Xkn2 vcm z vcm vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1
-Xkp vdd z vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
-Xand vdd z vdd vdd vss vss vdd vdd and_out sky130_fd_sc_hd__and4_1
-Xflop vdd z vdd vss vss vdd vdd flop_q sky130_fd_sc_hd__dfrtn_1
-Xtp1 vcm zb vcm vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1
-Xtp2 vcm zb vcm vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1
-Cwz z vss 10f
-Cwzb zb vss 10f
+Xsn vcm z vcm vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1
+Xkill vdd z vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2
+Xand vdd vdd z vdd vss vss vdd vdd and_out sky130_fd_sc_hd__and4_2
+Xflop z vdd vdd vss vss vdd vdd flop_q sky130_fd_sc_hd__dfrtn_1
+Xs1 z vss vss vdd vdd s1_out sky130_fd_sc_hd__inv_1
+Xsp vcm zb vcm vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1
+Cwz z vss 8f
+Cwzb zb vss 6f
 .ends
 
 * SUPPLY AND REFERENCES
@@ -53,7 +52,7 @@ x2 inp2 inn2 en2 en2 ib2 z2 zb2 vdd vss zcd
 Xl2 z2 zb2 vdd vss vload zload
 
 * TRIP POINT, 1 MV/NS UP AND DOWN
-Vin3 src3 0 PWL(0 0.835 2n 0.835 32n 0.865 62n 0.835)
+Vin3 src3 0 PWL(0 0.80 2n 0.80 82n 0.88 162n 0.80)
 Rin3 src3 inp3 50
 Cx3 inp3 vss 300f
 Rcm3 vcm_src inn3 50
@@ -75,6 +74,7 @@ x4 inp4 inn4 en4 en4 ib4 z4 zb4 vdd vss zcd
 Xl4 z4 zb4 vdd vss vload zload
 
 * EN GATING
+* en and on switch together, as in the second integrator. The first keeps on tied high.
 Vin5 src5 0 0.09
 Rin5 src5 inp5 50
 Cx5 inp5 vss 300f
@@ -104,7 +104,7 @@ Xl6 z6 zb6 vdd vss vload zload
 .control
 save v(inp1) v(inn1) v(z1) v(inp2) v(inn2) v(z2) v(inp3) v(inn3) v(z3)
 + v(inp4) v(inn4) v(z4) v(en5) v(z5) v(inp6) v(inn6) v(z6) v(vdd) i(Vdut)
-tran 20p 64n
+tran 20p 164n
 let half = 0.5*v(vdd)[0]
 
 * DELAY
@@ -135,6 +135,7 @@ let recovery = (tz4 - tx4)*1e9
 echo "recovery_ns = $&recovery"
 
 * EN GATING
+* en and on switch together, as in the second integrator. The first keeps on tied high.
 meas tran te5 when v(en5)=$&half fall=1
 meas tran tz5 when v(z5)=$&half fall=1
 let en_off = (tz5 - te5)*1e9
