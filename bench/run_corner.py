@@ -1,6 +1,7 @@
-"""Runs a bench deck at a corner that the sign-off configuration does not hold (the crossings, the
-overload run): the kit's combined models with the chosen process, supply, temperature and passives,
-the schematic netlists of build/xschem and the hd cell library, then the deck's post script."""
+"""Runs a bench deck at a named corner, also one that the sign-off configuration does not hold (the
+crossings, the overload run, the block decks): the kit's combined models with the chosen process, supply,
+temperature and passives, the schematic netlists of build/xschem and the hd cell library, then the deck's
+post script. Prints the deck's figures and the CPU time of the ngspice process."""
 
 import argparse
 import os

@@ -114,6 +114,7 @@ The project needs:
 | `make overload` | the overload run on transistors at slow and fast (doc/overload.md) |
 | `make overload-model` | fits the model at slow and fast and runs it on the overload run's input sequence |
 | `make crossings` | each block's shortest bench at the corner crossings outside CI (doc/crossings.md) |
+| `make blocks` | the block decks of bench/blocks at typical, slow and fast, with their checks and CPU time (doc/blocks.md) |
 
 .ci/run installs what it needs and runs `make test` from a clean clone.
 
@@ -123,6 +124,7 @@ The project needs:
 - doc/isrc.md, the charge source
 - doc/layout.md, the layout of the first integrator
 - doc/crossings.md, the crossings of corners run outside CI
+- doc/blocks.md, the block decks, their checks and figures at three corners
 - doc/overload.md, the overload run
 - doc/decimator.md, the sinc3 decimator, its testbench and its flow
 - doc/model.md, the real-number loop model, its fit and the detector-noise estimate

@@ -84,6 +84,8 @@ From bench/blocks/isrc_static.sp (`python3 bench/run_corner.py bench/blocks/isrc
 | Idle current with e low (uA, the 10 uA bias line included) | 20.8 | 20.6 | 21.1 |
 | Sleep current (nA) | 0.065 | 0.042 | 7.0 |
 
+The same deck on the current sizes is recorded in doc/blocks.md.
+
 ## Slope at the crossing
 
 int1_step prints the slope of u1 over 100 ps centred where vx first rises through vcmx, for the full-scale step to the top of the u1 range (longest transfer) and for the full-scale step to the bottom (shortest). `signoff run signoff/pinsig.toml` on commit b6b0f19 (MPb at 16/1, M5 at 16/0.15, MPi2 at 18/0.35, three s50 delay cells in int_ctrl), schematic:
