@@ -44,8 +44,9 @@ corners: netlists
 
 # CROSSINGS
 # Each block's shortest bench once at the corners that the specification's ranges allow but the sign-off
-# configuration does not hold. int1_step covers both integrators' blocks, bias and ctrl; sleep covers the
-# power-down state; the modulator at an input of 0 covers the latch and the loop. Results go to doc/crossings.md.
+# configuration does not hold. int1_step covers both integrators' blocks, bias and ctrl's clock and reset
+# drivers; sleep covers the power-down state; the modulator at an input of 0 covers the latch, the rest of ctrl
+# and the loop. Results go to doc/crossings.md.
 CROSSINGS := slow ss_cold_low_rc ff_hot_low_supply ff_hot_low_supply_high_rc
 RUN_CORNER := $(PYTHON) bench/run_corner.py
 

@@ -2,29 +2,35 @@ int1_step: charge margin of the first integrator for a full-scale step to the to
 
 .include sources.inc
 .include int1_step.stim
-.include int1_core.inc
+.include int1_load.inc
 .options klu reltol=1e-4
 
 .csparam vdd_half={vdd/2}
-.csparam cycles={stim_cycles}
+.csparam first_group={stim_start*20n}
 
 .control
 save v(p2) v(xint1.e) v(u1) v(xint1.vx) v(vcmx)
-let tstop = cycles*20e-9
+* The record ends with the shortest transfer's reading, before the closing reset.
+let tstop = first_group + 80e-9
 tran 0.1n $&tstop
 
 * LONGEST TRANSFER
-* the second transfer of the first group, in the p2 phase of cycle 9, ends at the top of the u1 range
-meas tran charge_end when v(xint1.e)=vdd_half fall=1 td=190n
-meas tran phase_end when v(p2)=vdd_half fall=1 td=190n
-meas tran u1_top find v(u1) at=199n
-meas tran cross_long when v(xint1.vx)=v(vcmx) rise=1 td=191n
+* the second transfer of the first group, in the p2 phase of its second cycle, ends at the top of the u1 range
+let long_phase = first_group + 30e-9
+let long_preset = first_group + 31e-9
+let long_end = first_group + 39e-9
+meas tran charge_end when v(xint1.e)=vdd_half fall=1 td=$&long_phase
+meas tran phase_end when v(p2)=vdd_half fall=1 td=$&long_phase
+meas tran u1_top find v(u1) at=$&long_end
+meas tran cross_long when v(xint1.vx)=v(vcmx) rise=1 td=$&long_preset
 let charge_margin_ns = (phase_end - charge_end)*1e9
 
 * SHORTEST TRANSFER
-* the second transfer of the second group, in cycle 11, ends at the bottom of the range
-meas tran cross_short when v(xint1.vx)=v(vcmx) rise=1 td=231n
-meas tran u1_bottom find v(u1) at=239n
+* the second transfer of the second group, two cycles later, ends at the bottom of the range
+let short_preset = first_group + 71e-9
+let short_end = first_group + 79e-9
+meas tran cross_short when v(xint1.vx)=v(vcmx) rise=1 td=$&short_preset
+meas tran u1_bottom find v(u1) at=$&short_end
 
 * SLOPE AT THE CROSSING
 * u1 over 100 ps centred where Vx first rises through vcmx after the preset

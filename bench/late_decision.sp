@@ -4,7 +4,7 @@ late_decision: first-integrator steps with d settling 0.8 ns after p1 falls, at 
 .include sources.inc
 .param clock_gap=0.4n
 .include late_decision.stim
-.include int1_core.inc
+.include int1_load.inc
 
 .csparam cycles={stim_cycles}
 

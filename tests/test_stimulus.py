@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "meas"))
 import stimulus  # noqa: E402
 
 
-@pytest.mark.parametrize("name", ["int1_linearity.stim", "int1_step.stim", "model_steps.stim"])
+@pytest.mark.parametrize("name", ["int1_linearity.stim", "int1_step.stim", "late_decision.stim", "model_steps.stim"])
 def test_committed_stimulus_matches_generator(tmp_path, name):
     (tmp_path / "bench").mkdir()
     stimulus.main_into(tmp_path)
@@ -64,3 +64,21 @@ def test_model_stimulus_names_its_runs(tmp_path):
     text = (tmp_path / "bench/model_steps.stim").read_text()
     assert ".param stim_runs=4\n" in text
     assert f".param stim_cycles={stimulus.START + 4 * stimulus.MODEL_RUN_CYCLES + 9}\n" in text
+
+
+def test_bench_stimulus_names_its_first_group(tmp_path):
+    (tmp_path / "bench").mkdir()
+    stimulus.main_into(tmp_path)
+    for name in ("int1_linearity.stim", "int1_step.stim", "late_decision.stim"):
+        text = (tmp_path / "bench" / name).read_text()
+        assert f".param stim_start={stimulus.BENCH_START}\n" in text
+    assert "stim_start" not in (tmp_path / "bench/model_steps.stim").read_text()
+
+
+def test_reset_held_through_the_start_cycles_only():
+    table = stimulus.cycles(stimulus.step_groups(), stimulus.BENCH_START)
+    _, _, reset = stimulus.waveforms(table, start=stimulus.BENCH_START)
+    level = dict(reset)
+    for index in range(len(table)):
+        after_p1 = index * stimulus.PERIOD + stimulus.P1_FALL - 0.5e-9 + stimulus.EDGE
+        assert level[after_p1] == (1.0 if index < stimulus.BENCH_START else 0.0)

@@ -12,9 +12,9 @@ The sign-off configuration holds the typical, slow (ss, 1.71 V, -40 C, passives 
 signoff sim only takes corners from the configuration, so bench/run_corner.py builds each deck itself. It includes the same model files of the kit's combined library that signoff includes for a corner (the fet parameters of the process, the resistor and capacitor parameters and rescap files of the chosen extreme, and the process's corner files), the hd cell library and the schematic netlists of build/xschem, then the bench deck with its includes made absolute. It runs ngspice with one thread and, for the modulator, meas/modulator.py on the record.
 
 Each block's shortest bench:
-- int1_step covers sampler1, zcd, isrc, int_ctrl, bias and ctrl, with the second integrator (sampler2, its zcd, isrc and int_ctrl) as the load. Its row is charge_margin (at least 1.5 ns).
+- int1_step covers sampler1, zcd, isrc, int_ctrl, bias and the clock and reset drivers of ctrl, with the second integrator (sampler2, its zcd, isrc and int_ctrl) as the load. Its row is charge_margin (at least 1.5 ns).
 - sleep covers the power-down state of every block. Its row is sleep_current (at most 2 uA).
-- modulator at an input of 0 covers the latch and the loop. Its rows are function (dc_error at most 0.05) and int2_memory (at most 0.05).
+- modulator at an input of 0 covers the latch, the synchroniser, wake-up and overload flip-flops of ctrl, and the loop. Its rows are function (dc_error at most 0.05) and int2_memory (at most 0.05).
 
 ## Results
 
