@@ -6,7 +6,7 @@ The overload flag of int_ctrl took two flops, an inverter and an or2: one flop s
 
 The same cells were checked in the benches at typical (`signoff sim ... --corner tt` on this branch, against the first cut's cells in the same decks):
 - int1_step: charge_margin_ns 2.8846 before and 2.8839 after. At slow the full-scale step still fails to cross (-0.5805 and -0.5801 ns), and the flag rises for that transfer in both.
-- bench/blocks/ctrl_sequence.sp: irst is released 115.75 ns after en before and 115.83 ns after, and the overload reset lasts 20.08 and 20.16 ns. Its rst check fails in both, because it still expects the sequence to restart after rst.
+- bench/blocks/ctrl_sequence.sp: irst is released 115.75 ns after en before and 115.83 ns after, and the overload reset lasts 20.08 and 20.16 ns. Its rst check fails in both, because it still expects the sequence to restart after rst. The check was mended afterwards to expect the release to hold through rst (commit 1646610), and `make blocks` now runs it at three corners (document Block decks).
 - sleep: 0.0178 uA at typical, 0.793 uA at fast, as before.
 - wakeup (reltol 1e-4): the first step ends 144.89 ns after enable before and 144.87 ns after, the bits agree for 35 of the 43 steps, and step_error_pct reads 1.242 and 1.247 %.
 
