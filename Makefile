@@ -69,7 +69,7 @@ overload: netlists
 # Every deck of bench/blocks at typical, slow and fast (doc/blocks.md). A run fails when ngspice fails, when
 # one of its measures fails or prints nothing, or when its failures figure is not 0. The ngspice CPU time of
 # every run is added up at the end.
-BLOCKS := ctrl_sequence isrc_charge isrc_static latch_decide zcd_delay
+BLOCKS := ctrl_drivers ctrl_sequence isrc_charge isrc_static latch_decide zcd_delay
 
 blocks: netlists
 	@status=0; total=0; for deck in $(BLOCKS); do for corner in tt slow fast; do \

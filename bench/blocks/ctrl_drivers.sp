@@ -47,5 +47,21 @@ echo "p1g_rise_ps = $&p1g_rise_ps"
 echo "p1g_fall_ps = $&p1g_fall_ps"
 echo "p2g_rise_ps = $&p2g_rise_ps"
 echo "p2g_fall_ps = $&p2g_fall_ps"
+* the cut-down ctrl stands in for the whole one in the first-integrator benches only while every gated
+* edge is within 10 ps of the whole ctrl's; a few ps is what the 11 fF on p1e leaves
+let failures = 0
+if abs(p1g_rise_ps) > 10
+  let failures = failures + 1
+end
+if abs(p1g_fall_ps) > 10
+  let failures = failures + 1
+end
+if abs(p2g_rise_ps) > 10
+  let failures = failures + 1
+end
+if abs(p2g_fall_ps) > 10
+  let failures = failures + 1
+end
+echo "failures = $&failures"
 .endc
 .end

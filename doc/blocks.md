@@ -1,10 +1,10 @@
 # Block decks
 
-Each deck in bench/blocks drives one block of the schematic netlists from bench sources, mostly through 50 ohm, loads it with what it drives in pinsig, and prints its figures as "name = number". `make blocks` composes every deck at tt, slow and fast through bench/run_corner.py (the kit's combined models, the hd library and the netlists of build/xschem) and runs one ngspice process at a time. No configuration in signoff/ reads these decks and CI does not run them. The rows that bind the blocks are judged on the integrator and modulator benches.
+Each deck in bench/blocks drives one block of the schematic netlists from bench sources, mostly through 50 ohm, loads it with what it drives in pinsig, and prints its figures as "name = number". `make blocks` composes every deck at tt, slow and fast through bench/run_corner.py (the kit's combined models, the hd library and the netlists of build/xschem) and runs one ngspice process at a time. No configuration in signoff/ reads these decks and CI does not run them; `make blocks` is their only runner. The rows that bind the blocks are judged on the integrator benches and the whole-modulator benches of signoff/pinsig.toml.
 
-A run fails when ngspice fails, when one of its measures fails or prints an empty figure, or when the deck's failures figure is not 0. Three decks count failed checks in failures: ctrl_sequence checks the whole control sequence, latch_decide checks its decisions and isrc_static checks its sleep current. In isrc_charge and zcd_delay every figure must be measured, and the numbers are recorded without limits.
+A run fails when ngspice fails, when one of its measures fails or prints an empty figure, or when the deck's failures figure is not 0. Four decks count failed checks in failures: ctrl_sequence checks the whole control sequence, ctrl_drivers checks the cut-down control of the first-integrator benches against the whole one, latch_decide checks its decisions and isrc_static checks its sleep current. In isrc_charge and zcd_delay every figure must be measured, and the numbers are recorded without limits.
 
-The corners are those of the sign-off configuration: tt (27 C, 1.8 V), slow (ss, -40 C, 1.71 V, passives high) and fast (ff, 85 C, 1.89 V, passives low). Every figure below is from `make blocks` on commit 26bbeab, on the schematic with junction areas, and all fifteen runs passed.
+The corners are those of the sign-off configuration: tt (27 C, 1.8 V), slow (ss, -40 C, 1.71 V, passives high) and fast (ff, 85 C, 1.89 V, passives low). Every figure below but those of ctrl_drivers is from `make blocks` on commit 26bbeab, on the schematic with junction areas, and all fifteen runs passed. The ctrl_drivers deck came later; its figures are from its three runs through bench/run_corner.py, as `make blocks` runs them, on commit 4ebacd1 with the failures count that the commit which adds this section puts in the deck, and all three passed.
 
 ## isrc_static
 
@@ -117,17 +117,28 @@ The release comes 115.8 ns after en at tt. To see that the checks catch a contro
 - a wake-up chain one flop shorter: release_cycles and release_again_cycles 4.79, failures 2.
 - the overload reset taken from a single flag: single_flag_errors 1 and overload_start_cycles -0.97, failures 2.
 
+## ctrl_drivers
+
+The first-integrator benches load INT1 with a cut-down control, bench/ctrl_drivers.inc: the six cells of ctrl that drive p1g, p2g, sleep and irst, with the wake-up count and the overload history tied to the levels that they hold in those benches, and 11 fF on p1e for the clock pins of the dropped flip-flops (note int1-bench-cost). The deck runs the whole ctrl and the cut-down one side by side from their own 50 ohm clock sources, with en high, rst low and 100 fF on each gated clock, and compares the eighth edge of p1g and p2g, after the whole ctrl's wake-up count has ended. Each edge of the cut-down copy that is more than 10 ps from the whole ctrl's counts a failure.
+
+| Figure | Meaning | tt | slow | fast |
+|---|---|---|---|---|
+| p1g_rise_ps, p1g_fall_ps | cut-down edge less the whole ctrl's edge, p1g (ps) | -2.1, 0.7 | 1.8, 2.4 | -4.0, -0.5 |
+| p2g_rise_ps, p2g_fall_ps | the same for p2g (ps) | 0, 0 | 0, 0 | 0, 0 |
+| failures | edges more than 10 ps apart, of four | 0 | 0 | 0 |
+
 ## CPU time
 
 CPU time of each ngspice process (user plus system, from its rusage), printed by bench/run_corner.py as ngspice_cpu_s. `make blocks` prints the total as blocks_cpu_s. The run shared the machine with other jobs, and a second ngspice process ran beside it for part of the time.
 
 | Deck | tt (s) | slow (s) | fast (s) | Total (s) |
 |---|---|---|---|---|
+| ctrl_drivers | 90.4 | 99.8 | 100.6 | 290.8 |
 | ctrl_sequence | 78.6 | 84.6 | 71.3 | 234.5 |
 | isrc_charge | 1.1 | 1.3 | 1.1 | 3.5 |
 | isrc_static | 1.0 | 1.0 | 0.8 | 2.8 |
 | latch_decide | 32.0 | 26.3 | 26.5 | 84.8 |
 | zcd_delay | 28.0 | 29.1 | 38.0 | 95.1 |
-| All | | | | 420.7 |
+| All | | | | 711.5 |
 
-The target took 7 minutes 4 seconds of wall time and 424 CPU-seconds with Python and make, from `/usr/bin/time` around `make blocks`.
+The five older decks took 7 minutes 4 seconds of wall time and 424 CPU-seconds with Python and make, from `/usr/bin/time` around `make blocks` before ctrl_drivers was added. The three ctrl_drivers runs ran side by side on an otherwise idle machine, so the target now takes about 12 minutes when it runs one process at a time.

@@ -5,7 +5,7 @@ int1_step, int1_linearity and late_decision loaded INT1 through bench/int1_core.
 These benches now include bench/int1_load.inc:
 - bias, integrator1 and the whole integrator2 as before. INT2's sampler puts Cs2 on u1 through INT1's S switches in p2, and its own transfer in p1 leaves Cs2's top plate where the modulator leaves it, so INT2 stays whole.
 - ctrl_drivers (bench/ctrl_drivers.inc), which holds those six cells of ctrl with their instance and net names, with seq5 and ovl tied to the levels that the flip-flops hold. tests/test_benches.py checks the cells against build/xschem/ctrl.spice, and checks that no dropped cell of ctrl drives a net that the benches keep.
-- an 11 fF capacitor on p1e for the clock pins of the nine flip-flops. Without it p1g rises 40 to 56 ps and falls 23 to 26 ps early at tt and slow. With it, bench/blocks/ctrl_drivers.sp (`python3 bench/run_corner.py bench/blocks/ctrl_drivers.sp CORNER --out DIR`) puts both edges of p1g within 4 ps of the whole ctrl's at tt, slow and fast, with the same 100 fF on each gated clock. p2e has no other load in ctrl, and p2g's edges are the same to 0.1 ps.
+- an 11 fF capacitor on p1e for the clock pins of the nine flip-flops. Without it p1g rises 40 to 56 ps and falls 23 to 26 ps early at tt and slow. With it, bench/blocks/ctrl_drivers.sp (run at tt, slow and fast by `make blocks`, doc/blocks.md) puts both edges of p1g within 4 ps of the whole ctrl's at tt, slow and fast, with the same 100 fF on each gated clock. p2e has no other load in ctrl, and p2g's edges are the same to 0.1 ps.
 
 That is 635 transistors. Like int1_core.inc, the include carries only the 15 fF wire on d. pinsig.spice adds estimated wires on u1 (20 fF), p1g and p2g (40 fF each) and irst (30 fF), which none of the first-integrator benches has. bench/model_steps.sp still includes int1_core.inc, and its stimulus and options are unchanged.
 
