@@ -31,16 +31,16 @@ stimulus:
 	$(PYTHON) meas/stimulus.py
 
 # TYPICAL RUN
-# The agreement bench's transistor side: the whole modulator on transistors at typical, 200 cycles from
-# reset at each of the five DC inputs of the function rows, five runs side by side.
+# The agreement bench at typical: the whole modulator on transistors, 200 cycles from reset at each of the
+# five DC inputs of the function rows, five runs side by side, with the model fitted beside them.
 typ: netlists build/layout/integrator1.gds
-	$(SIGNOFF) sim $(CONFIG) modulator --corner tt
+	$(SIGNOFF) sim $(CONFIG) agreement --corner tt
 
 # CORNER RUNS
 # The same at slow and fast. int1_step at slow also runs the fixed-seed mismatch samples of its row.
 corners: netlists build/layout/integrator1.gds
-	$(SIGNOFF) sim $(CONFIG) modulator --corner slow
-	$(SIGNOFF) sim $(CONFIG) modulator --corner fast
+	$(SIGNOFF) sim $(CONFIG) agreement --corner slow
+	$(SIGNOFF) sim $(CONFIG) agreement --corner fast
 	$(SIGNOFF) sim $(CONFIG) int1_step --corner slow
 
 # CROSSINGS

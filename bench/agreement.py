@@ -44,7 +44,7 @@ def problem(error):
     return 1
 
 
-def measure(folder, vdd, seed=1, simulate=simulate, characterise=characterise, model=model_side, fit=True):
+def measure(folder, vdd, seed=1, simulate=simulate, characterise=characterise, model=model_side):
     """Starts the five transistor runs beside the fit, prints every figure that it gets and returns the exit
     status: non-zero when any run, reading, fit or model run fails. The transistor figures are printed
     whatever the fit does."""
@@ -52,7 +52,7 @@ def measure(folder, vdd, seed=1, simulate=simulate, characterise=characterise, m
     status = 0
     with ThreadPoolExecutor(max_workers=len(INPUTS) + 1) as pool:
         runs = {xin: pool.submit(simulate, folder / f"x_{label(xin)}", xin, vdd) for xin in INPUTS}
-        fitting = pool.submit(characterise, folder / "fit") if fit else None
+        fitting = pool.submit(characterise, folder / "fit")
 
         # TRANSISTORS
         found = {}
@@ -70,8 +70,6 @@ def measure(folder, vdd, seed=1, simulate=simulate, characterise=characterise, m
                 print(f"{name} = {value:.6f}")
             except MeasureError as error:
                 status = problem(error)
-        if not fit:
-            return status
 
         # MODEL FIT
         try:
@@ -104,12 +102,9 @@ def measure(folder, vdd, seed=1, simulate=simulate, characterise=characterise, m
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--transistors", action="store_true", help="the transistor runs alone, no fit or model")
-    args = parser.parse_args()
+    argparse.ArgumentParser(description=__doc__).parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    return measure(folder, float(os.environ["SIGNOFF_VDD"]), seed=int(os.environ.get("SIGNOFF_SEED") or 1),
-                   fit=not args.transistors)
+    return measure(folder, float(os.environ["SIGNOFF_VDD"]), seed=int(os.environ.get("SIGNOFF_SEED") or 1))
 
 
 if __name__ == "__main__":

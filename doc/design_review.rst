@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep one line for each finding on the pinsig plan: the ten findings of the first review, the three cases of the second review, the failures found while the first transistor cut was simulated, the six findings read from that cut's records, and the review of the reworked charge source and control. A case marked pending has its row or key in signoff/pending, which CI prints after every run. The benches named here are the decks in bench/, judged by ``signoff run signoff/pinsig.toml`` at tt, slow and fast unless a row names fewer corners.
+We keep one line for each finding on the pinsig plan: the ten findings of the first review, the three cases of the second review, the failures found while the first transistor cut was simulated, the six findings read from that cut's records, the review of the reworked charge source and control, the review of the shorter preset and the stronger tail, and five findings on the last landing. A case marked pending has its row or key in signoff/pending, which CI prints after every run. The benches named here are the decks in bench/, judged by ``signoff run signoff/pinsig.toml`` at tt, slow and fast unless a row names fewer corners.
 
 First review
 ------------
@@ -44,7 +44,7 @@ First review
      - Stop errors referred two ways
      - A model fitted from steps read after the overshoot is 0.03 FS off.
      - serious
-     - S switches Cs1's top plate onto Vx1, so Cs1 leaves at the crossing. int1_linearity, wakeup and modulator read u1 at the instants S1 opens.
+     - S switches Cs1's top plate onto Vx1, so Cs1 leaves at the crossing. int1_linearity, wakeup and the agreement bench's transistor runs read u1 at the instants S1 opens.
      - offset (int1_linearity, reported); agreement (model against the 200-cycle transistor run at five inputs)
    * - 6
      - Offset understated at the slow corner
@@ -94,8 +94,8 @@ Second review
      - The function rows pass with a second integrator that does not integrate
      - If INT2 were reset in every p2, the input estimate would still be right, since it is built from d and u1 alone.
      - serious
-     - The modulator bench also checks every INT2 step against a2 u1 - b2 d, with the mean offset removed.
-     - own row int2_memory (modulator, five inputs); the tests feed a memoryless INT2 record, which must be caught
+     - The whole-modulator runs also check every INT2 step against a2 u1 - b2 d, with the mean offset removed: the modulator bench's runs at first, the agreement bench's five transistor runs since finding 38.
+     - own row int2_memory (agreement, worst of five inputs); the tests feed a memoryless INT2 record, which must be caught
    * - 12
      - The crossing error depends on u1, not on the input
      - A bench that starts every step from reset sees u1 = (x - d)/2 only, and reads the bow as a function of x.
@@ -314,3 +314,49 @@ The last delay cell of int_ctrl became a clkdlybuf4s25_1 and the tail-bias diode
      - serious
      - No change. The late_decision bench repeats ten transfers with d settling 0.8 ns after p1 falls at a 0.4 ns gap, and at slow on the extracted integrator the largest difference from the same transfers with d settled early is 0.0086 FS, in the first transfer after reset (``signoff sim signoff/pinsig.toml late_decision --corner slow``, commit ea39e91). Later decisions were not swept.
      - late_decision (own row, slow, at most 0.02 FS)
+
+Review of the last landing
+--------------------------
+
+Five findings on the run and the files that the last landing left: the CI time, the block decks that nothing ran, the worst-of-five pick, the order of the fit and the transistor runs in the agreement bench, and the datasheet's status column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 24 16
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 38
+     - CI used more CPU time than a 2-core machine can spend, and the rule for a trim was too loose
+     - The clean-clone run of .ci/run on commit 6eb3cfb took 70 minutes 49 seconds and 28,510 CPU-seconds, 56 % of its folder time in the agreement bench and 17 % in the modulator bench, which ran the same circuit at the same inputs. A trim judged against a tenth of the limit would let sndr move by 6 dB.
+     - serious
+     - The agreement bench runs once per corner: five 200-cycle transistor runs beside one fit, each figure the worst of the five inputs, and the function, active_power and int2_memory rows read the same runs. The modulator bench left the configuration. The first-integrator benches load INT1 with ctrl's drivers alone (note int1-bench-cost). A trim is kept only where each figure stays within a tenth of the limit, 0.5 dB for sndr, a tenth of the window for the loop rows and 0.02 mW for active_power, with its before and after in notes ci-time-agreement and int1-bench-cost.
+     - the budget table and CPU time in the README, from the last clean-clone run of .ci/run
+   * - 39
+     - Block decks that neither make nor CI ran
+     - bench/blocks held five decks that no target ran. Three no longer measured what they named (note blocks-stale-decks), and ctrl_sequence's rst check failed against the control of note ctrl-logic-cut.
+     - moderate
+     - ``make blocks`` runs every deck at tt, slow and fast and fails on a failed measure, an empty figure or a failures count above 0, with the figures in doc/blocks.md. The rst check was mended in commit 1646610, and the three stale decks were brought back to the circuit in commit 26bbeab, so no deck describes a circuit that is gone and none was deleted. ctrl_drivers, which compares the benches' cut-down control with the whole one, counts its failures too.
+     - ``make blocks`` (doc/blocks.md); CI does not run it
+   * - 40
+     - The worst-of-five pick skipped a nan unless it came first
+     - An input whose reader found no transfer gives a nan, and a maximum that skips it could leave function and agreement met on four inputs.
+     - serious
+     - The pick takes the largest absolute value of exactly five finite values and fails otherwise, and the bench fails when any input has no finite figure.
+     - tests/test_agreement.py: test_worst_of_inputs_in_both_orders, test_worst_of_inputs_takes_a_negative_largest_error, test_worst_of_inputs_needs_five_finite_values (a nan first and last, an infinity, four and six values), test_bench_fails_a_missing_input
+   * - 41
+     - A failed fit would have cost the transistor rows
+     - Had the bench fitted first, a fit that fails would have left function, active_power and int2_memory without figures, though their runs do not use the model.
+     - moderate
+     - The five transistor runs start beside the fit, and their figures are printed before the bench waits for the fit, so a failed fit leaves only estimate_error missing and still fails the bench.
+     - tests/test_agreement.py: test_bench_prints_transistor_figures_when_the_fit_fails
+   * - 42
+     - The datasheet printed two statuses that looked opposite
+     - A row read "met on the schematic" from signoff beside the tag extracted, because signoff names the schematic for every block but integrator1, which is simulated from its extraction.
+     - minor
+     - The datasheet prints one status in the project's words: met or missed, with integrator1 extracted and the other blocks from their schematics, or in the model for a model row.
+     - tests/test_datasheet.py: test_status_says_what_was_simulated

@@ -192,7 +192,10 @@ def test_bench_fails_a_missing_input(tmp_path, capsys):
             raise bench.MeasureError("only 120 transfers after reset, 200 needed")
         return simulate(folder, xin, vdd)
 
-    status = bench.measure(tmp_path, synthetic.VDD, simulate=one_fails, fit=False)
+    bench.write_params = lambda params, path: None
+    bench.report = lambda params, figures: []
+    status = bench.measure(tmp_path, synthetic.VDD, simulate=one_fails, characterise=lambda folder: ("params", {}),
+                           model=lambda folder, xin, seed: xin)
     figures = printed(capsys.readouterr().out)
     assert status != 0
     assert "dc_error_n08" in figures and "dc_error_p04" not in figures
