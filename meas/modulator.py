@@ -1,6 +1,7 @@
 """Input estimate of the whole modulator from reset, and the second integrator's memory check.
 
-Run as the modulator bench's post: reads modulator.raw in $SIGNOFF_DIR.
+The agreement bench reads its transistor runs with record_transfers, estimate and second_integrator_error.
+Run as a post, as make crossings runs it after bench/modulator.sp: reads modulator.raw in $SIGNOFF_DIR.
 """
 
 import os

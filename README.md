@@ -35,9 +35,9 @@ The first integrator is drawn (doc/layout.md), and signoff/pinsig.toml simulates
 
 | Row | Bench, figure | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_typ | modulator, dc_error (FS), five inputs | at most 0.05 | 0.009 to 0.023 |  |  | extracted integrator1 | met |
-| function | modulator, dc_error (FS), five inputs | at most 0.05 | 0.009 to 0.023 | 0.016 to 0.024 | 0.002 to 0.016 | extracted integrator1 | met |
-| active_power | modulator, power_mw (mW), five inputs | at most 2 | 1.70 to 1.76 |  |  | extracted integrator1 | met |
+| function_typ | agreement, dc_error (FS), worst of five inputs | at most 0.05 | 0.009 to 0.023 |  |  | extracted integrator1 | met |
+| function | agreement, dc_error (FS), worst of five inputs | at most 0.05 | 0.009 to 0.023 | 0.016 to 0.024 | 0.002 to 0.016 | extracted integrator1 | met |
+| active_power | agreement, power_mw (mW), worst of five inputs | at most 2 | 1.70 to 1.76 |  |  | extracted integrator1 | met |
 | sleep_current | sleep, idd_ua (uA) | at most 2 | 0.0178 | 0.00945 | 0.70 | extracted integrator1 | met |
 | charge_margin | int1_step, charge_margin_ns (ns) | at least 1.5 | 4.59 | 2.16 | 5.39 | extracted integrator1 | met |
 | charge_margin_mismatch | int1_step, 10 fixed seeds (ns) | at least 1.5 |  | 1.70 to 2.74 |  | extracted integrator1 | met |
@@ -46,8 +46,8 @@ The first integrator is drawn (doc/layout.md), and signoff/pinsig.toml simulates
 | wakeup | wakeup, step_error_pct (%) | at most 1 | 0.97 | 1.51 | 0.78 | extracted integrator1 | pending |
 | sndr | sndr, sndr_db (dB), -6 dBFS, 500 kHz | at least 60 | 61.64 | 58.32 | 59.32 | model fitted to extracted integrator1 | pending |
 | sndr_stretch | sndr, sndr_db (dB) | at least 66 | 61.64 | 58.32 | 59.32 | model | stretch, reported |
-| agreement | agreement, estimate_error (FS), five inputs | at most 0.02 | 0.0033 to 0.0057 | 0.0012 to 0.0087 | 0.0094 to 0.0129 | model against extracted integrator1 | met |
-| int2_memory (own row) | modulator, int2_step_error (FS), five inputs | at most 0.05 | 0.0031 to 0.0042 | 0.0020 to 0.0025 | 0.0041 to 0.0046 | extracted integrator1 | met |
+| agreement | agreement, estimate_error (FS), worst of five inputs | at most 0.02 | 0.0033 to 0.0057 | 0.0012 to 0.0087 | 0.0094 to 0.0129 | model against extracted integrator1 | met |
+| int2_memory (own row) | agreement, int2_step_error (FS), worst of five inputs | at most 0.05 | 0.0031 to 0.0042 | 0.0020 to 0.0025 | 0.0041 to 0.0046 | extracted integrator1 | met |
 | late_decision (own row) | late_decision, late_step_error (FS) | at most 0.02 |  | 0.0086 |  | extracted integrator1 | met |
 | loop_a1, loop_a2, loop_b2 (own rows) | sndr, fitted a1, a2 and b2 | within 10% of 1/2, 1/4 and 1/8 | 0.5030, 0.2487, 0.1256 | 0.5016, 0.2344, 0.1237 | 0.5036, 0.2594, 0.1264 | model fitted to extracted integrator1 | met |
 | charge_margin, integrator1 configuration | int1_step, charge_margin_ns (ns), every kit cell extracted too | at least 1.5 | 4.54 | 2.09 | 5.36 | extracted integrator1 | met |
@@ -58,7 +58,7 @@ All figures are from the clean-clone run of .ci/run on commit 149cb37 (`make tes
 
 The sndr row is pending. The model fitted at slow and fast misses 60 dB by 1.7 and 0.7 dB, through the first integrator's crossing-error and input-sampling terms, which are the error that the linearity row also misses (note model-sndr-corners). Cd2 drawn as half a unit takes the model at tt from 61.6 to 57.35 dB, but signoff cannot judge that fault on the sndr row while the row fails at two corners without it, so it stands in signoff/pending. The same patch is also a fault on the loop_b2 row, which holds the fitted b2 within 10% of Cd2/Cf2 = 1/8, and there it is caught at every corner (b2 from 0.0627 to 0.0638).
 
-The benches are the decks in bench/ (int1_step, int1_linearity, modulator, wakeup, sleep, late_decision) and the commands bench/sndr.py, bench/agreement.py, bench/decimator.sh and flow/decimator_flow.sh. Each deck feeds clocks, input and references through 50 ohm with 100 ps edges, uses the bias block and loads each block with its next stage. Python in meas/ reads the raw files where a deck's meas lines can't do the job.
+The benches are the decks in bench/ (int1_step, int1_linearity, wakeup, sleep, late_decision) and the commands bench/sndr.py, bench/agreement.py, bench/decimator.sh and flow/decimator_flow.sh. The agreement command runs the deck bench/agreement.sp at the five inputs and the fit beside them (bench/model_steps.sp); bench/modulator.sp, the shorter whole-modulator deck of the earlier function bench, is run only by `make crossings`. Each deck feeds clocks, input and references through 50 ohm with 100 ps edges, uses the bias block and loads each block with its next stage. Python in meas/ reads the raw files where a deck's meas lines can't do the job.
 
 ## Stability and start-up
 
@@ -100,7 +100,7 @@ The project needs:
 
 | Command | Does |
 |---|---|
-| `make typ` | netlists the schematics and runs the whole modulator on transistors at typical, at the five DC inputs of the function row |
+| `make typ` | netlists the schematics and runs the agreement bench at typical: the whole modulator on transistors for 200 cycles at the five DC inputs of the function rows, with the model fitted and run beside them |
 | `make corners` | the same at the slow and fast corners, and the first-integrator step with fixed-seed mismatch at slow |
 | `make test` | pytest on the measurement code, draws the GDS, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make stimulus` | rewrites the committed PWL stimulus of the first-integrator benches |

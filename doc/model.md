@@ -15,7 +15,7 @@ The crossing error is a polynomial in the ideal new state t, kept apart from the
 The parameters of one corner come from two block decks that meas/fit.py composes with the corner's models and netlists (meas/deck.py) and runs in the run folder. `make model CORNER=tt` runs it through the `model` command bench of signoff/pinsig.toml and copies the result to build/model/tt/params.svh. The sndr and agreement command benches are to call the same `characterise()` and `write_params()` in their own runs, and print `report()`.
 
 - bench/model_steps.sp is the first-integrator bench core (extracted integrator1, ctrl, bias, and integrator2 as its load) with a 65-cycle stimulus from meas/stimulus.py. Four 12-cycle loop runs from reset take u1 and u2 across the range that the loop visits (two runs took u1 from -1.24 to +1.12 and u2 from -1.0 to +0.5 at typical). Their inputs and bits come from a seeded search that keeps the ideal states in range and maximises the spread of the fit's terms. Two more groups from reset then drive four transfers up (x = 1, d = -1) and four down (x = -1, d = +1), which push both outputs out of range. `python3 meas/stimulus.py --model-runs N` writes a record with N loop runs instead, and the fit takes the count from the stimulus's stim_runs parameter. The record had two runs at first. With two runs the polynomial terms scattered by several dB of SNDR at slow and fast, and four runs settle them to within one standard error of six (note model-sndr-corners), so the committed record has four. The tables below were made with the two-run record, and the datasheet holds the figures of the last run.
-- Held states are read exactly as the modulator bench reads them (meas/modulator.py), on a fixed charge line with Cp/Cf = 0.09. The agreement bench compares against those readings.
+- Held states are read exactly as the agreement bench reads its transistor runs (meas/modulator.py), on a fixed charge line with Cp/Cf = 0.09. The agreement bench compares against those readings.
 - INT1 steps are fitted by least squares to the first two lines of the model. t1 depends on the fit, so the linear problem is solved again six times with t1 from the last solution. INT2 steps are fitted to the last two lines, each with the u1 that INT1 held before it and the bit present during its own transfer.
 - The clip levels are the output nodes themselves, 1.5 ns after the end of each transfer phase in the overload groups, or at the next reset if that comes first. A transfer that leaves the range never brings Vx back to vcmx, so the charge line does not apply there.
 - bench/zcd_noise.sp holds both detectors with the switches, charge source and control that they drive in a transfer. A coarse and a fine DC sweep place each at its trip point. The output noise from .noise, integrated from 1 kHz to 100 GHz, divided by the gain at 1 kHz, gives the input-referred noise over the detector's own bandwidth. ngspice has no periodic noise analysis, so this is an estimate.
