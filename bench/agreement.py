@@ -1,6 +1,7 @@
 """agreement: the whole modulator on transistors and the fitted model at five DC inputs, 200 cycles from reset."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -17,6 +18,11 @@ from model_run import run as run_model  # noqa: E402
 from transfers import MeasureError  # noqa: E402
 
 DECK = ROOT / "bench/agreement.sp"
+# signoff runs the bench at its three corners at once, so each run takes a third of the cores for its six
+# ngspice processes (three on eight cores, one on two). Six each put 18 processes and the deck benches beside
+# them on eight cores, which raised the CPU time of a transistor run by about a third and made the wakeup
+# runs time out (note ci-time-agreement).
+WORKERS = min(len(INPUTS) + 1, max(1, math.ceil(len(os.sched_getaffinity(0)) / 3)))
 POWER = re.compile(r"^power_mw = (\S+)\s*$", re.MULTILINE)
 TRANSISTOR_NAMES = ("transistor_estimate", "dc_error", "int2_step_error", "power_mw", "transfers", "cpu_s")
 
@@ -44,15 +50,16 @@ def problem(error):
     return 1
 
 
-def measure(folder, vdd, seed=1, simulate=simulate, characterise=characterise, model=model_side):
-    """Starts the five transistor runs beside the fit, prints every figure that it gets and returns the exit
-    status: non-zero when any run, reading, fit or model run fails. The transistor figures are printed
-    whatever the fit does."""
+def measure(folder, vdd, seed=1, simulate=simulate, characterise=characterise, model=model_side, workers=WORKERS):
+    """Starts the fit and the five transistor runs, workers at a time, prints every figure that it gets and
+    returns the exit status: non-zero when any run, reading, fit or model run fails. The transistor figures
+    are printed whatever the fit does."""
     folder = Path(folder)
     status = 0
-    with ThreadPoolExecutor(max_workers=len(INPUTS) + 1) as pool:
-        runs = {xin: pool.submit(simulate, folder / f"x_{label(xin)}", xin, vdd) for xin in INPUTS}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        # the fit first: it is the shortest job, and the model side waits for it
         fitting = pool.submit(characterise, folder / "fit")
+        runs = {xin: pool.submit(simulate, folder / f"x_{label(xin)}", xin, vdd) for xin in INPUTS}
 
         # TRANSISTORS
         found = {}
