@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep one line for each finding on the pinsig plan: the ten findings of the first review, the three cases of the second review, the failures found while the first transistor cut was simulated, the six findings read from that cut's records, the review of the reworked charge source and control, the review of the shorter preset and the stronger tail, and five findings on the last landing. A case marked pending has its row or key in signoff/pending, which CI prints after every run. The benches named here are the decks in bench/, judged by ``signoff run signoff/pinsig.toml`` at tt, slow and fast unless a row names fewer corners.
+We keep one line for each finding on the pinsig plan: the ten findings of the first review, the three cases of the second review, the failures found while the first transistor cut was simulated, the six findings read from that cut's records, the review of the reworked charge source and control, the review of the shorter preset and the stronger tail, and seven findings on the last landing and its runs. A case marked pending has its row or key in signoff/pending, which CI prints after every run. The benches named here are the decks in bench/, judged by ``signoff run signoff/pinsig.toml`` at tt, slow and fast unless a row names fewer corners.
 
 First review
 ------------
@@ -318,7 +318,7 @@ The last delay cell of int_ctrl became a clkdlybuf4s25_1 and the tail-bias diode
 Review of the last landing
 --------------------------
 
-Five findings on the run and the files that the last landing left: the CI time, the block decks that nothing ran, the worst-of-five pick, the order of the fit and the transistor runs in the agreement bench, and the datasheet's status column.
+Five findings on the run and the files that the last landing left (the CI time, the block decks that nothing ran, the worst-of-five pick, the order of the fit and the transistor runs in the agreement bench, and the datasheet's status column), and two found in this landing's own clean-clone runs (the agreement bench's processes against the cores, and the datasheet's tag of its transistor rows).
 
 .. list-table::
    :header-rows: 1
@@ -360,3 +360,15 @@ Five findings on the run and the files that the last landing left: the CI time, 
      - minor
      - The datasheet prints one status in the project's words: met or missed, with integrator1 extracted and the other blocks from their schematics, or in the model for a model row.
      - tests/test_datasheet.py: test_status_says_what_was_simulated
+   * - 43
+     - The agreement bench oversubscribed the cores
+     - In the clean-clone run of .ci/run on commit cb443e0, signoff ran the agreement bench at its three corners at once beside five deck benches, each bench with six ngspice processes, about 23 processes on 8 cores. Each transistor run took 956 to 985 CPU-seconds against 650 to 870 s eight at a time, the fits 377 to 389 s against 226 to 288 s for the fits of the Cd2 fault reruns in the lighter fault phase, and the wakeup runs at tt and slow timed out after 30 minutes, so the wakeup row had one figure. The run took 59 minutes 16 seconds and 23,866 CPU-seconds.
+     - serious
+     - Each agreement run takes a third of the cores for its six jobs (three on eight cores, one on two), the fit first (note ci-time-agreement).
+     - the README's CPU time, from the last clean-clone run of .ci/run
+   * - 44
+     - The datasheet tagged the agreement bench's transistor rows as model rows
+     - Written from the clean-clone run of commit 51cf5b6, the datasheet tagged function_typ, function, active_power and int2_memory "model against extracted", because it tagged every row of the agreement bench so, though only estimate_error compares the model and those four rows read its transistor runs alone.
+     - minor
+     - The tag follows the row's figure: agreement.estimate_error is the one model comparison, and the other figures of the bench are tagged extracted.
+     - tests/test_datasheet.py: test_only_the_model_comparison_of_the_agreement_bench_is_a_model_row

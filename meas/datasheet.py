@@ -23,7 +23,9 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 # TAGS OF COMMAND BENCHES
 LOGIC_TAGS = {"decimator": "RTL", "decimator_flow": "flow"}
 MODEL_BENCHES = ("sndr",)
-AGREEMENT_BENCHES = ("agreement",)
+# the one figure that compares the model with the transistors; the agreement bench's other figures
+# (dc_error, power_mw, int2_step_error) are read from its transistor runs alone
+MODEL_COMPARISONS = ("agreement.estimate_error",)
 
 SPECTRUM_PNG = "datasheet_spectrum.png"
 LINEARITY_PNG = "datasheet_linearity.png"
@@ -57,8 +59,10 @@ def load_config(root, name):
                 drawn=any("layout" in cell for cell in cells))
 
 
-def tag(bench, netlist, drawn):
-    """schematic, extracted, model, RTL or flow, from the bench and the netlist column of values.csv."""
+def tag(figure, netlist, drawn):
+    """schematic, extracted, model, RTL or flow, from the row's figure (BENCH.NAME) and the netlist column of
+    values.csv."""
+    bench = figure.split(".")[0]
     if bench in LOGIC_TAGS:
         return LOGIC_TAGS[bench]
     if bench in MODEL_BENCHES:
@@ -69,7 +73,7 @@ def tag(bench, netlist, drawn):
         transistors = "extracted" if drawn else "schematic"
     else:
         raise DatasheetError(f"unknown netlist kind '{netlist}' in values.csv")
-    return f"model against {transistors}" if bench in AGREEMENT_BENCHES else transistors
+    return f"model against {transistors}" if figure in MODEL_COMPARISONS else transistors
 
 
 # RUN RESULTS
@@ -141,9 +145,9 @@ def collect_rows(config, run):
         if row["name"] not in items and not row.get("stretch"):
             raise DatasheetError(f"the report of {run['name']} has no spec item {row['name']}")
         bench = row["figure"].split(".")[0]
-        values = [value | {"tag": tag(bench, value["netlist"], config["drawn"])}
+        values = [value | {"tag": tag(row["figure"], value["netlist"], config["drawn"])}
                   for value in run["values"] if value["row"] == row["name"]]
-        tags = sorted({value["tag"] for value in values}) or [tag(bench, None, config["drawn"])]
+        tags = sorted({value["tag"] for value in values}) or [tag(row["figure"], None, config["drawn"])]
         found.append(dict(name=row["name"], bench=bench, spec=row, line=run["table"][about], values=values,
                           tag=", ".join(tags), pending=items.get(row["name"], {}).get("pending")))
     return found

@@ -56,13 +56,22 @@ def test_rows_are_tagged(root):
 
 def test_tag_follows_the_drawn_cell():
     # signoff writes "schematic" for the deck rows of a models configuration even with a drawn cell in it
-    assert datasheet.tag("int1_step", "schematic", True) == "extracted"
-    assert datasheet.tag("int1_step", "schematic", False) == "schematic"
-    assert datasheet.tag("int1_step", "configured", False) == "schematic"
-    assert datasheet.tag("agreement", "schematic", True) == "model against extracted"
-    assert datasheet.tag("agreement", "schematic", False) == "model against schematic"
+    assert datasheet.tag("int1_step.charge_margin_ns", "schematic", True) == "extracted"
+    assert datasheet.tag("int1_step.charge_margin_ns", "schematic", False) == "schematic"
+    assert datasheet.tag("int1_step.charge_margin_ns", "configured", False) == "schematic"
+    assert datasheet.tag("agreement.estimate_error", "schematic", True) == "model against extracted"
+    assert datasheet.tag("agreement.estimate_error", "schematic", False) == "model against schematic"
     with pytest.raises(DatasheetError, match="unknown netlist"):
-        datasheet.tag("int1_step", "guessed", True)
+        datasheet.tag("int1_step.charge_margin_ns", "guessed", True)
+
+
+def test_only_the_model_comparison_of_the_agreement_bench_is_a_model_row():
+    # the function, power and int2_memory rows read the agreement bench's transistor runs alone
+    for figure in ("agreement.dc_error", "agreement.power_mw", "agreement.int2_step_error"):
+        assert datasheet.tag(figure, "schematic", True) == "extracted"
+    assert datasheet.tag("agreement.estimate_error", "schematic", True) == "model against extracted"
+    assert datasheet.tag("sndr.sndr_db", "schematic", True) == "model"
+    assert datasheet.tag("decimator.failures", None, False) == "RTL"
 
 
 def test_status_says_what_was_simulated():

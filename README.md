@@ -36,25 +36,25 @@ The first integrator is drawn (doc/layout.md), and signoff/pinsig.toml simulates
 | Row | Bench, figure | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | function_typ | agreement, dc_error (FS), worst of five inputs | at most 0.05 | 0.009 to 0.023 |  |  | extracted integrator1 | met |
-| function | agreement, dc_error (FS), worst of five inputs | at most 0.05 | 0.009 to 0.023 | 0.016 to 0.024 | 0.002 to 0.016 | extracted integrator1 | met |
+| function | agreement, dc_error (FS), worst of five inputs | at most 0.05 | 0.009 to 0.023 | 0.016 to 0.023 | 0.003 to 0.016 | extracted integrator1 | met |
 | active_power | agreement, power_mw (mW), worst of five inputs | at most 2 | 1.70 to 1.76 |  |  | extracted integrator1 | met |
 | sleep_current | sleep, idd_ua (uA) | at most 2 | 0.0178 | 0.00945 | 0.70 | extracted integrator1 | met |
 | charge_margin | int1_step, charge_margin_ns (ns) | at least 1.5 | 4.59 | 2.16 | 5.39 | extracted integrator1 | met |
-| charge_margin_mismatch | int1_step, 10 fixed seeds (ns) | at least 1.5 |  | 1.70 to 2.74 |  | extracted integrator1 | met |
+| charge_margin_mismatch | int1_step, 10 fixed seeds (ns) | at least 1.5 |  | 1.65 to 2.75 |  | extracted integrator1 | met |
 | linearity | int1_linearity, inl_pct (%FS) | at most 0.1 | 0.61 | 1.04 | 0.97 | extracted integrator1 | pending |
-| offset | int1_linearity, offset_mv (mV) | reported | -5.9 | -10.7 | -1.8 | extracted integrator1 | stretch, reported |
+| offset | int1_linearity, offset_mv (mV) | reported | -5.9 | -10.5 | -1.7 | extracted integrator1 | stretch, reported |
 | wakeup | wakeup, step_error_pct (%) | at most 1 | 0.97 | 1.51 | 0.78 | extracted integrator1 | pending |
 | sndr | sndr, sndr_db (dB), -6 dBFS, 500 kHz | at least 60 | 61.64 | 58.32 | 59.32 | model fitted to extracted integrator1 | pending |
 | sndr_stretch | sndr, sndr_db (dB) | at least 66 | 61.64 | 58.32 | 59.32 | model | stretch, reported |
 | agreement | agreement, estimate_error (FS), worst of five inputs | at most 0.02 | 0.0033 to 0.0057 | 0.0012 to 0.0087 | 0.0094 to 0.0129 | model against extracted integrator1 | met |
-| int2_memory (own row) | agreement, int2_step_error (FS), worst of five inputs | at most 0.05 | 0.0031 to 0.0042 | 0.0020 to 0.0025 | 0.0041 to 0.0046 | extracted integrator1 | met |
-| late_decision (own row) | late_decision, late_step_error (FS) | at most 0.02 |  | 0.0086 |  | extracted integrator1 | met |
+| int2_memory (own row) | agreement, int2_step_error (FS), worst of five inputs | at most 0.05 | 0.0033 to 0.0041 | 0.0024 to 0.0027 | 0.0043 to 0.0052 | extracted integrator1 | met |
+| late_decision (own row) | late_decision, late_step_error (FS) | at most 0.02 |  | 0.0077 |  | extracted integrator1 | met |
 | loop_a1, loop_a2, loop_b2 (own rows) | sndr, fitted a1, a2 and b2 | within 10% of 1/2, 1/4 and 1/8 | 0.5030, 0.2487, 0.1256 | 0.5016, 0.2344, 0.1237 | 0.5036, 0.2594, 0.1264 | model fitted to extracted integrator1 | met |
 | charge_margin, integrator1 configuration | int1_step, charge_margin_ns (ns), every kit cell extracted too | at least 1.5 | 4.54 | 2.09 | 5.36 | extracted integrator1 | met |
 | decimator_bench, decimator_coverage, decimator_reset | decimator: failures, words_checked, unknown_outputs | 0, at least 100, 0 | 0, 321, 0 | | | RTL in Icarus | met |
 | decimator_route and the four slack rows | decimator_flow: drc_violations, setup and hold slack (ns) at the slow and fast libraries, 5% derate | 0, at least 0 | 0 violations, setup 5.582 and 13.627, hold 0.750 and 0.248 | | | routed decimator | met |
 
-All figures are from the clean-clone run of .ci/run on commit 149cb37 (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml), which ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The charge_margin row of the integrator1 configuration (kind analog) also simulates the kit's hd cells inside integrator1 from their extracted layouts, which is why it differs a little from the charge_margin row of pinsig. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The decimator's flow judges the slow and fast Liberty corners of the hd library itself. The crossings outside CI are in doc/crossings.md and the overload run, on transistors and in the model, in doc/overload.md.
+All figures are from the clean-clone run of .ci/run on commit 51cf5b6 (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml), which ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The function, active_power and int2_memory rows now read the agreement bench's five transistor runs of 200 cycles from reset, where they read the modulator bench's shorter runs of 88 cycles before. Input by input, on the same circuit, they moved by at most 0.0009 FS (function), 0.002 mW (active_power) and 0.0008 FS (int2_memory) against the clean-clone run of commit 149cb37. The charge_margin row of the integrator1 configuration (kind analog) also simulates the kit's hd cells inside integrator1 from their extracted layouts, which is why it differs a little from the charge_margin row of pinsig. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The decimator's flow judges the slow and fast Liberty corners of the hd library itself. The crossings outside CI are in doc/crossings.md and the overload run, on transistors and in the model, in doc/overload.md.
 
 The sndr row is pending. The model fitted at slow and fast misses 60 dB by 1.7 and 0.7 dB, through the first integrator's crossing-error and input-sampling terms, which are the error that the linearity row also misses (note model-sndr-corners). Cd2 drawn as half a unit takes the model at tt from 61.6 to 57.35 dB, but signoff cannot judge that fault on the sndr row while the row fails at two corners without it, so it stands in signoff/pending. The same patch is also a fault on the loop_b2 row, which holds the fitted b2 within 10% of Cd2/Cf2 = 1/8, and there it is caught at every corner (b2 from 0.0627 to 0.0638).
 
@@ -66,24 +66,50 @@ No block has a feedback amplifier or a self-biased loop, so no stability or star
 
 ## CPU time
 
-Each bench's time per run at typical, one ngspice thread, read from the run folders of the clean-clone run on commit 149cb37 (from the start of the deck or command to the end of its log). Eight runs shared the eight cores, so these are wall times of contended runs and run above the CPU time of a run alone.
+CI should take under 30 minutes on 8 cores and under 200 CPU-minutes (12,000 CPU-seconds) in all, which is what a machine with two cores needs to finish within CI's 120 minutes. It takes neither yet. The clean-clone run of .ci/run on commit 51cf5b6 (empty HOME, 8 cores, nothing else running, `/usr/bin/time -v bash .ci/run`) took 54 minutes 4 seconds and 21,450 CPU-seconds (user 21,366 s, system 84 s), 357 CPU-minutes; a machine with two cores would need about three hours.
 
-| Bench | Runs in CI | Time per run at tt (s) | Time of all runs (s) | Options |
+| Clean-clone run | Wall time on 8 cores | CPU-seconds | CPU-minutes |
+|---|---|---|---|
+| commit 6eb3cfb, modulator bench, agreement bench once per input | 70:49 | 28,510 | 475 |
+| commit cb443e0, agreement bench once per corner with six processes at once | 59:16 | 23,866 | 398 |
+| commit 51cf5b6, the same with a third of the cores per corner | 54:04 | 21,450 | 357 |
+
+Between the first two, the modulator bench left (fifteen whole-modulator runs of 88 cycles), the agreement bench fits once per corner instead of once per input (twelve fits fewer), and the first-integrator benches load INT1 with ctrl's drivers alone (note int1-bench-cost). In the second run the three corners of the agreement bench ran eighteen ngspice processes beside the deck benches, about 23 on 8 cores, which raised the CPU time of every transistor run to 956 to 985 s and timed out two wakeup runs; with a third of the cores each, the third run has every figure (review finding 43, note ci-time-agreement).
+
+### Where the time goes, and the budget
+
+CPU time of the last run by part. The agreement and sndr benches print the CPU time of each of their ngspice processes (cpu_s and fit_cpu_s). signoff runs the deck benches itself and records no CPU time, so their figures are the CPU time per run measured in note int1-bench-cost, and about 30 s a run for sleep (36 to 41 s of wall time in the fault phase of this run, its least loaded part). The rest is the measured total less every line above it. The targets add up to the goal with the rest where it is and the fits at their cost off a loaded machine, so the target of the floor shows what the goal takes.
+
+| Part | Runs in CI | Last run (CPU-s) | Target (CPU-s) | What the target needs |
 |---|---|---|---|---|
-| int1_step | 13 (3 corners, 10 seeds at slow) | 74 | 910 | KLU, reltol=1e-4 |
-| int1_linearity | 3 | 750 | 2,146 | KLU, reltol=1e-4, with the calibration run of Vx1 |
-| modulator | 15 (5 inputs, 3 corners) | 224 to 258 | 3,749 | KLU, bypass |
-| wakeup | 3 | 501 | 1,545 | KLU, reltol=1e-4, with the calibration run of Vx1 |
-| sleep | 3 | 33 | 92 | KLU |
-| late_decision | 1 (slow) | | 243 | KLU, reltol=1e-4 |
-| sndr | 3 | 250 | 806 | characterisation, then 66,560 model cycles in Icarus |
-| agreement | 15 (5 inputs, 3 corners) | 886 to 932 | 13,321 | characterisation, 200-cycle transistor run (KLU, bypass), 200 model cycles |
-| decimator | 1 | under 1 | | Icarus |
-| decimator_flow | 1 | 179 | 179 | ORFS on two threads, then STA at each corner |
+| Floor: the agreement bench's transistor runs, 210 cycles each (4.2 us) | 15 | 12,276 (694 to 921 a run, 3.9 s a cycle) | 5,050 (1.6 s a cycle) | A cheaper transistor cycle. The options tried on the deck moved a figure past its allowance or turned runs near full scale into overloads; the control block with fewer flip-flops took 15 % less in one run (note ci-time-agreement). The specification fixes the record. |
+| Fits in the agreement and sndr benches | 6 | 2,104 (324 to 376 a fit) | 1,800 | The same record and options. In the lighter fault phase of this run the fits of the sndr reruns (the same deck, Cd2 patched) took 253 to 278 s. |
+| Fits of the two Cd2 faults, reruns of the sndr bench | 6 | 1,605 | 800 | One entry for the patch, once the sndr row can judge it. |
+| int1_linearity | 3 | about 1,440 | 1,050 | 350 s a run; no lever tried so far stays within the allowances (note int1-bench-cost). |
+| wakeup | 3 | about 1,470 | 750 | 250 s a run, as above. |
+| int1_step, in both configurations | 16 | about 450 | 450 | |
+| late_decision | 1 | about 120 | 120 | |
+| sleep, and the sleep fault's reruns | 6 | about 180 | 180 | |
+| The rest: Python readers, the model in Icarus, the decimator and its flow, build, layout and the integrator1 checks, pytest, signoff | | 1,806 | 1,800 | |
+| Total | | 21,450 (357 minutes) | 12,000 (200 minutes) | |
 
-The faults check took 456 s more. It reruns the sleep bench and the sndr bench at each corner with their patches, and the decimator bench once.
+At 240 CPU-minutes, with the other targets as in the table, the floor could take 7,450 s, 2.4 s a cycle. Wall time follows the CPU time: the last run kept 6.6 of the 8 cores busy on average, so 200 CPU-minutes would be about 30 minutes.
 
-The whole clean-clone run took 59 minutes 36 seconds on 8 cores and 24,737 CPU-seconds (412 CPU-minutes, from `/usr/bin/time` around .ci/run). That is past the 30 minutes and 150 CPU-minutes that we aim at, and a machine with two cores would need about three and a half hours. A second clean-clone run, on commit fd336d0 with the machine otherwise idle, took 47 minutes 52 seconds and 19,557 CPU-seconds (326 CPU-minutes), with the same figures. The agreement row is more than half of it. It needs fifteen whole-modulator runs of 200 cycles on transistors, each with its own characterisation, because benches share no results. A coarser time step, looser tolerances and a lighter control block were tried and either cost accuracy or saved little (note ci-time-agreement). The agreement and function rows' whole-modulator records alone come to about 200 CPU-minutes at the measured cost of a cycle, so the 150 CPU-minutes can't be reached with these rows on this circuit. The run before the model rows took 17 minutes 40 seconds and 122 CPU-minutes. The accuracy of each bench is shown in the note bench-accuracy and the cost of the modulator bench in the note modulator-cpu-time.
+Wall time of each bench in the run folders of the last run (from the first file that signoff wrote to the last), with up to 14 ngspice processes on the 8 cores at a time:
+
+| Bench | Runs in CI | Wall per run (s) | Options |
+|---|---|---|---|
+| int1_step | 13 (3 corners, 10 seeds at slow), and 3 in signoff/integrator1.toml | 30 to 57 | KLU, reltol=1e-4 |
+| int1_linearity | 3 | 1,129 to 1,260 | KLU, reltol=1e-4, with the calibration run of Vx1 |
+| wakeup | 3 | 1,039 to 1,214 | KLU, reltol=1e-4, with the calibration run of Vx1 |
+| sleep | 3 | 70 to 92 | KLU |
+| late_decision | 1 (slow) | 218 | KLU, reltol=1e-4 |
+| sndr | 3 | 567 to 639 | characterisation, then 66,560 model cycles in Icarus |
+| agreement | 3 (one a corner) | 2,432 to 2,537 | the fit and five 200-cycle transistor runs (KLU, bypass), three at a time, then 200 model cycles at each input |
+| decimator | 1 | 1 | Icarus |
+| decimator_flow | 1 | 351 | ORFS on two threads, then STA at each corner |
+
+The faults check took 552 s more: it reruns the sleep bench and the sndr bench at each corner with their patches, and the decimator bench once. The accuracy of each bench is shown in the note bench-accuracy.
 
 ## Tools
 

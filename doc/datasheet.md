@@ -8,8 +8,8 @@ Every figure below comes from the last `signoff run` of each configuration and i
 
 | Configuration | Verdict | Commit | Report date (UTC) |
 |---|---|---|---|
-| signoff/pinsig.toml | OPEN | 149cb37 | 2026-12-24 11:43 |
-| signoff/integrator1.toml | PASS | 149cb37 | 2026-12-24 10:46 |
+| signoff/pinsig.toml | OPEN | 51cf5b6 | 2026-12-25 01:54 |
+| signoff/integrator1.toml | PASS | 51cf5b6 | 2026-12-25 01:01 |
 
 We use these tags:
 - extracted: in signoff/pinsig.toml the first integrator is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas. In signoff/integrator1.toml the kit cells inside the first integrator are extracted too.
@@ -26,22 +26,22 @@ We use these tags:
 
 ## Rows of signoff/pinsig.toml
 
-From signoff/pinsig.toml at commit 149cb37, report of 2026-12-24 11:43 UTC. Where gives the corner, the sample or the input of the worst value.
+From signoff/pinsig.toml at commit 51cf5b6, report of 2026-12-25 01:54 UTC. Where gives the corner, the sample or the input of the worst value.
 
 | Row | Description | Limit | Worst | Unit | Where | Tag | Status |
 |---|---|---|---|---|---|---|---|
-| charge_margin | Charge phase ends before the transfer phase falls, full-scale step, extracted integrator | at least 1.5 | 2.1614 | ns | slow | extracted | met on the schematic |
-| charge_margin_mismatch | Charge margin under fixed-seed mismatch of detector and current source, slow corner | at least 1.5 | 1.7021 | ns | slow sample 8 | extracted | met on the schematic |
-| linearity | Integrator step deviation from a straight line across the input range, untrimmed, extracted | at most 0.1 | 1.0391 | %FS | slow | extracted | missed on the schematic |
-| offset | Constant overshoot, reported as input-referred offset | no limit | -5.8984 | mV | tt | extracted | measured on the schematic (stretch) |
-| function_typ | Whole modulator at typical, input estimate mean(y) + (u1[N]-u1[0])/(a1 N) after reset against the DC input | at most 0.05 | 0.023053 | FS | tt xin=0.8 | extracted | met on the schematic |
-| function | Whole modulator, input estimate mean(y) + (u1[N]-u1[0])/(a1 N) after reset against the DC input | at most 0.05 | 0.023881 | FS | slow xin=0.8 | extracted | met on the schematic |
-| active_power | Active supply power of the whole modulator | at most 2 | 1.7646 | mW | tt xin=0.8 | extracted | met on the schematic |
-| wakeup | First-integrator steps ending over 200 ns after enable, against the steady-state step of the same DAC level | at most 1 | 1.5126 | % | slow | extracted | missed on the schematic |
-| sleep_current | Power-down supply current with the clocks running | at most 2 | 0.70001 | uA | fast | extracted | met on the schematic |
-| sndr | Model SNDR in 500 kHz, -6 dBFS sine, parameters from block simulations at each corner | at least 60 | 58.32 | dB | slow | model | missed on the schematic |
-| sndr_stretch | Model SNDR stretch goal | at least 66 | 58.32 | dB | slow | model | missed on the schematic (stretch) |
-| agreement | Model against transistors, input estimate mean(y) + (u1[N]-u1[0])/(a1 N), N = 200, after reset | at most 0.02 | 0.012928 | FS | fast xin=-0.8 | model against extracted | met on the schematic |
+| charge_margin | Charge phase ends before the transfer phase falls, full-scale step, extracted integrator | at least 1.5 | 2.1624 | ns | slow | extracted | met, integrator1 extracted, the other blocks from their schematics |
+| charge_margin_mismatch | Charge margin under fixed-seed mismatch of detector and current source, slow corner | at least 1.5 | 1.6499 | ns | slow sample 3 | extracted | met, integrator1 extracted, the other blocks from their schematics |
+| linearity | Integrator step deviation from a straight line across the input range, untrimmed, extracted | at most 0.1 | 1.0357 | %FS | slow | extracted | missed, integrator1 extracted, the other blocks from their schematics, pending |
+| offset | Constant overshoot, reported as input-referred offset | no limit | -5.9008 | mV | tt | extracted | measured, integrator1 extracted, the other blocks from their schematics (stretch) |
+| function_typ | Whole modulator at typical, input estimate mean(y) + (u1[N]-u1[0])/(a1 N), N = 200, after reset against the DC input, worst of -0.8, -0.4, 0, 0.4 and 0.8 | at most 0.05 | 0.022942 | FS | tt | extracted | met, integrator1 extracted, the other blocks from their schematics |
+| function | Whole modulator, input estimate mean(y) + (u1[N]-u1[0])/(a1 N), N = 200, after reset against the DC input, worst of -0.8, -0.4, 0, 0.4 and 0.8 | at most 0.05 | 0.023409 | FS | slow | extracted | met, integrator1 extracted, the other blocks from their schematics |
+| active_power | Active supply power of the whole modulator, worst of the five DC inputs of the function row | at most 2 | 1.7626 | mW | tt | extracted | met, integrator1 extracted, the other blocks from their schematics |
+| wakeup | First-integrator steps ending over 200 ns after enable, against the steady-state step of the same DAC level | at most 1 | 1.5126 | % | slow | extracted | missed, integrator1 extracted, the other blocks from their schematics, pending |
+| sleep_current | Power-down supply current with the clocks running | at most 2 | 0.70001 | uA | fast | extracted | met, integrator1 extracted, the other blocks from their schematics |
+| sndr | Model SNDR in 500 kHz, -6 dBFS sine, parameters from block simulations at each corner | at least 60 | 58.32 | dB | slow | model | missed in the model fitted at each corner to integrator1 extracted, the other blocks from their schematics, pending |
+| sndr_stretch | Model SNDR stretch goal | at least 66 | 58.32 | dB | slow | model | missed in the model fitted at each corner to integrator1 extracted, the other blocks from their schematics (stretch) |
+| agreement | Model against transistors, input estimate mean(y) + (u1[N]-u1[0])/(a1 N), N = 200, after reset, worst of -0.8, -0.4, 0, 0.4 and 0.8 | at most 0.02 | 0.012928 | FS | fast | model against extracted | met, model against transistors with integrator1 extracted, the other blocks from their schematics |
 | decimator_bench | Self-checking sinc3 bench, words that differ from the reference | at most 0 | 0 |  | tt | RTL | met |
 | decimator_coverage | Decimated words compared by the self-checking bench | at least 100 | 321 |  | tt | RTL | met |
 | decimator_reset | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | RTL | met |
@@ -50,11 +50,11 @@ From signoff/pinsig.toml at commit 149cb37, report of 2026-12-24 11:43 UTC. Wher
 | decimator_hold_slow | Hold slack, slow library corner, 5% derate | at least 0 | 0.75 | ns | tt | flow | met |
 | decimator_setup_fast | Setup slack, fast library corner, 5% derate | at least 0 | 13.627 | ns | tt | flow | met |
 | decimator_hold_fast | Hold slack, fast library corner, 5% derate | at least 0 | 0.248 | ns | tt | flow | met |
-| int2_memory | Every second-integrator step against a2 u1 - b2 d, its mean offset removed | at most 0.05 | 0.004607 | FS | fast xin=0.0 | extracted | met on the schematic |
-| late_decision | First-integrator steps with d settling 0.8 ns after p1 falls at a 0.4 ns clock gap, against the same steps with d settled early | at most 0.02 | 0.00862 | FS | slow | extracted | met on the schematic |
-| loop_a1 | First-integrator input coefficient fitted from the transistor steps, against Cs1/Cf1 = 1/2 | at least 0.45, at most 0.55 | 0.50363 |  | fast | model | met on the schematic |
-| loop_a2 | Second-integrator input coefficient fitted from the transistor steps, against Cs2/Cf2 = 1/4 | at least 0.225, at most 0.275 | 0.23442 |  | slow | model | met on the schematic |
-| loop_b2 | Second-integrator feedback coefficient fitted from the transistor steps, against Cd2/Cf2 = 1/8 | at least 0.1125, at most 0.1375 | 0.1264 |  | fast | model | met on the schematic |
+| int2_memory | Every second-integrator step against a2 u1 - b2 d, its mean offset removed, worst of the five 200-cycle runs of the agreement bench | at most 0.05 | 0.005221 | FS | fast | extracted | met, integrator1 extracted, the other blocks from their schematics |
+| late_decision | First-integrator steps with d settling 0.8 ns after p1 falls at a 0.4 ns clock gap, against the same steps with d settled early | at most 0.02 | 0.00767 | FS | slow | extracted | met, integrator1 extracted, the other blocks from their schematics |
+| loop_a1 | First-integrator input coefficient fitted from the transistor steps, against Cs1/Cf1 = 1/2 | at least 0.45, at most 0.55 | 0.50363 |  | fast | model | met in the model fitted at each corner to integrator1 extracted, the other blocks from their schematics |
+| loop_a2 | Second-integrator input coefficient fitted from the transistor steps, against Cs2/Cf2 = 1/4 | at least 0.225, at most 0.275 | 0.23442 |  | slow | model | met in the model fitted at each corner to integrator1 extracted, the other blocks from their schematics |
+| loop_b2 | Second-integrator feedback coefficient fitted from the transistor steps, against Cd2/Cf2 = 1/8 | at least 0.1125, at most 0.1375 | 0.1264 |  | fast | model | met in the model fitted at each corner to integrator1 extracted, the other blocks from their schematics |
 
 Rows that are open, with the reason recorded for each:
 
@@ -66,7 +66,7 @@ Other checks of the same run:
 
 | Check | Status | Result |
 |---|---|---|
-| lock | pass | 0 of 2 locked files are missing or changed; 0 locked limits files of this name are not included |
+| lock | n/a | there is no ../shared/lock, so nothing was compared |
 | logic | n/a | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog modulator judged by its own benches and a real-number SystemVerilog model, so it has no Liberty view |
 | liberty | n/a | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog modulator judged by its own benches and a real-number SystemVerilog model, so it has no Liberty view |
 | arcs | n/a | no Liberty is given, and [[spec]] rows judge the model: the IP is an analog modulator judged by its own benches and a real-number SystemVerilog model, so it has no Liberty view |
@@ -77,17 +77,17 @@ Other checks of the same run:
 
 ## Rows of signoff/integrator1.toml
 
-From signoff/integrator1.toml at commit 149cb37, report of 2026-12-24 10:46 UTC. Where gives the corner, the sample or the input of the worst value.
+From signoff/integrator1.toml at commit 51cf5b6, report of 2026-12-25 01:01 UTC. Where gives the corner, the sample or the input of the worst value.
 
 | Row | Description | Limit | Worst | Unit | Where | Tag | Status |
 |---|---|---|---|---|---|---|---|
-| charge_margin | Charge phase ends before the transfer phase falls, full-scale step, extracted integrator | at least 1.5 | 2.0901 | ns | slow | extracted | met |
+| charge_margin | Charge phase ends before the transfer phase falls, full-scale step, extracted integrator | at least 1.5 | 2.0889 | ns | slow | extracted | met, integrator1 extracted with its kit cells |
 
 Other checks of the same run:
 
 | Check | Status | Result |
 |---|---|---|
-| lock | pass | 0 of 2 locked files are missing or changed; 0 locked limits files of this name are not included |
+| lock | n/a | there is no ../shared/lock, so nothing was compared |
 | drc | pass | no violation |
 | lvs | pass | 194 devices and 19 ports match |
 | pex | pass | 810.5 fF and 0 resistors of wiring in build/signoff/integrator1/netlists/integrator1.spice |
@@ -103,56 +103,58 @@ Other figures of the same run:
 | integrator1.area_um2 | 6109.47 |
 | integrator1.wiring_fF | 810.542 |
 
+## Whole modulator at each input
+
+The agreement bench runs the whole modulator on transistors for 200 cycles from reset at each DC input, and the fitted model at the same input. The function, active_power, agreement and int2_memory rows take the worst of the five. From the agreement run folders of signoff/pinsig.toml at commit 51cf5b6, report of 2026-12-25 01:54 UTC.
+
+| Corner | Input (FS) | Transistor estimate | Model estimate | dc_error (FS) | estimate_error (FS) | power_mw | int2_step_error (FS) |
+|---|---|---|---|---|---|---|---|
+| fast | -0.8 | -0.8028 | -0.7898 | 0.0028 | 0.0129 | 1.9185 | 0.0052 |
+| fast | -0.4 | -0.4049 | -0.3956 | 0.0049 | 0.0094 | 1.9406 | 0.0048 |
+| fast | 0 | -0.0081 | 0.0014 | 0.0081 | 0.0095 | 1.9515 | 0.0049 |
+| fast | 0.4 | 0.3882 | 0.3990 | 0.0118 | 0.0108 | 1.9610 | 0.0049 |
+| fast | 0.8 | 0.7839 | 0.7943 | 0.0161 | 0.0104 | 1.9710 | 0.0043 |
+| slow | -0.8 | -0.8162 | -0.8174 | 0.0162 | 0.0012 | 1.2355 | 0.0024 |
+| slow | -0.4 | -0.4183 | -0.4211 | 0.0183 | 0.0028 | 1.2757 | 0.0027 |
+| slow | 0 | -0.0199 | -0.0225 | 0.0199 | 0.0026 | 1.3014 | 0.0024 |
+| slow | 0.4 | 0.3778 | 0.3750 | 0.0222 | 0.0029 | 1.3214 | 0.0027 |
+| slow | 0.8 | 0.7766 | 0.7679 | 0.0234 | 0.0087 | 1.3459 | 0.0024 |
+| tt | -0.8 | -0.8091 | -0.8034 | 0.0091 | 0.0057 | 1.7046 | 0.0041 |
+| tt | -0.4 | -0.4127 | -0.4092 | 0.0127 | 0.0034 | 1.7265 | 0.0038 |
+| tt | 0 | -0.0152 | -0.0118 | 0.0152 | 0.0034 | 1.7421 | 0.0033 |
+| tt | 0.4 | 0.3805 | 0.3858 | 0.0195 | 0.0053 | 1.7515 | 0.0033 |
+| tt | 0.8 | 0.7771 | 0.7804 | 0.0229 | 0.0033 | 1.7626 | 0.0036 |
+
 ## Every value
 
 Each value of each run, as signoff recorded it in its table of values.
 
 | Configuration | Row | Where | Value | Unit | Tag |
 |---|---|---|---|---|---|
-| pinsig | charge_margin | tt | 4.5912 | ns | extracted |
-| pinsig | charge_margin | slow | 2.1614 | ns | extracted |
-| pinsig | charge_margin | fast | 5.3949 | ns | extracted |
-| pinsig | charge_margin_mismatch | slow sample 1 | 2.0347 | ns | extracted |
-| pinsig | charge_margin_mismatch | slow sample 2 | 2.7419 | ns | extracted |
-| pinsig | charge_margin_mismatch | slow sample 3 | 1.7914 | ns | extracted |
-| pinsig | charge_margin_mismatch | slow sample 4 | 1.8441 | ns | extracted |
-| pinsig | charge_margin_mismatch | slow sample 5 | 2.0518 | ns | extracted |
-| pinsig | charge_margin_mismatch | slow sample 6 | 2.1068 | ns | extracted |
-| pinsig | charge_margin_mismatch | slow sample 7 | 1.8145 | ns | extracted |
-| pinsig | charge_margin_mismatch | slow sample 8 | 1.7021 | ns | extracted |
-| pinsig | charge_margin_mismatch | slow sample 9 | 2.1401 | ns | extracted |
-| pinsig | charge_margin_mismatch | slow sample 10 | 2.0178 | ns | extracted |
-| pinsig | linearity | tt | 0.614713 | %FS | extracted |
-| pinsig | linearity | slow | 1.03906 | %FS | extracted |
-| pinsig | linearity | fast | 0.969225 | %FS | extracted |
-| pinsig | offset | tt | -5.89835 | mV | extracted |
-| pinsig | offset | slow | -10.6599 | mV | extracted |
-| pinsig | offset | fast | -1.75959 | mV | extracted |
-| pinsig | function_typ | tt xin=-0.8 | 0.008914 | FS | extracted |
-| pinsig | function_typ | tt xin=-0.4 | 0.012661 | FS | extracted |
-| pinsig | function_typ | tt xin=0.0 | 0.015447 | FS | extracted |
-| pinsig | function_typ | tt xin=0.4 | 0.019383 | FS | extracted |
-| pinsig | function_typ | tt xin=0.8 | 0.023053 | FS | extracted |
-| pinsig | function | tt xin=-0.8 | 0.008914 | FS | extracted |
-| pinsig | function | tt xin=-0.4 | 0.012661 | FS | extracted |
-| pinsig | function | tt xin=0.0 | 0.015447 | FS | extracted |
-| pinsig | function | tt xin=0.4 | 0.019383 | FS | extracted |
-| pinsig | function | tt xin=0.8 | 0.023053 | FS | extracted |
-| pinsig | function | slow xin=-0.8 | 0.016108 | FS | extracted |
-| pinsig | function | slow xin=-0.4 | 0.018091 | FS | extracted |
-| pinsig | function | slow xin=0.0 | 0.019981 | FS | extracted |
-| pinsig | function | slow xin=0.4 | 0.022107 | FS | extracted |
-| pinsig | function | slow xin=0.8 | 0.023881 | FS | extracted |
-| pinsig | function | fast xin=-0.8 | 0.00235 | FS | extracted |
-| pinsig | function | fast xin=-0.4 | 0.005002 | FS | extracted |
-| pinsig | function | fast xin=0.0 | 0.008976 | FS | extracted |
-| pinsig | function | fast xin=0.4 | 0.011513 | FS | extracted |
-| pinsig | function | fast xin=0.8 | 0.016325 | FS | extracted |
-| pinsig | active_power | tt xin=-0.8 | 1.70476 | mW | extracted |
-| pinsig | active_power | tt xin=-0.4 | 1.72632 | mW | extracted |
-| pinsig | active_power | tt xin=0.0 | 1.74263 | mW | extracted |
-| pinsig | active_power | tt xin=0.4 | 1.75164 | mW | extracted |
-| pinsig | active_power | tt xin=0.8 | 1.76459 | mW | extracted |
+| pinsig | charge_margin | tt | 4.59088 | ns | extracted |
+| pinsig | charge_margin | slow | 2.16243 | ns | extracted |
+| pinsig | charge_margin | fast | 5.39433 | ns | extracted |
+| pinsig | charge_margin_mismatch | slow sample 1 | 1.92066 | ns | extracted |
+| pinsig | charge_margin_mismatch | slow sample 2 | 2.35872 | ns | extracted |
+| pinsig | charge_margin_mismatch | slow sample 3 | 1.64987 | ns | extracted |
+| pinsig | charge_margin_mismatch | slow sample 4 | 2.74769 | ns | extracted |
+| pinsig | charge_margin_mismatch | slow sample 5 | 2.29996 | ns | extracted |
+| pinsig | charge_margin_mismatch | slow sample 6 | 1.99486 | ns | extracted |
+| pinsig | charge_margin_mismatch | slow sample 7 | 2.23519 | ns | extracted |
+| pinsig | charge_margin_mismatch | slow sample 8 | 2.14141 | ns | extracted |
+| pinsig | charge_margin_mismatch | slow sample 9 | 1.91967 | ns | extracted |
+| pinsig | charge_margin_mismatch | slow sample 10 | 2.38596 | ns | extracted |
+| pinsig | linearity | tt | 0.613416 | %FS | extracted |
+| pinsig | linearity | slow | 1.03568 | %FS | extracted |
+| pinsig | linearity | fast | 0.967124 | %FS | extracted |
+| pinsig | offset | tt | -5.9008 | mV | extracted |
+| pinsig | offset | slow | -10.5223 | mV | extracted |
+| pinsig | offset | fast | -1.7355 | mV | extracted |
+| pinsig | function_typ | tt | 0.022942 | FS | extracted |
+| pinsig | function | tt | 0.022942 | FS | extracted |
+| pinsig | function | slow | 0.023409 | FS | extracted |
+| pinsig | function | fast | 0.016074 | FS | extracted |
+| pinsig | active_power | tt | 1.76255 | mW | extracted |
 | pinsig | wakeup | tt | 0.965024 | % | extracted |
 | pinsig | wakeup | slow | 1.51257 | % | extracted |
 | pinsig | wakeup | fast | 0.783172 | % | extracted |
@@ -165,21 +167,9 @@ Each value of each run, as signoff recorded it in its table of values.
 | pinsig | sndr_stretch | tt | 61.64 | dB | model |
 | pinsig | sndr_stretch | slow | 58.32 | dB | model |
 | pinsig | sndr_stretch | fast | 59.32 | dB | model |
-| pinsig | agreement | tt xin=-0.8 | 0.005691 | FS | model against extracted |
-| pinsig | agreement | tt xin=-0.4 | 0.003418 | FS | model against extracted |
-| pinsig | agreement | tt xin=0.0 | 0.003403 | FS | model against extracted |
-| pinsig | agreement | tt xin=0.4 | 0.005299 | FS | model against extracted |
-| pinsig | agreement | tt xin=0.8 | 0.003336 | FS | model against extracted |
-| pinsig | agreement | slow xin=-0.8 | 0.001182 | FS | model against extracted |
-| pinsig | agreement | slow xin=-0.4 | 0.002849 | FS | model against extracted |
-| pinsig | agreement | slow xin=0.0 | 0.002635 | FS | model against extracted |
-| pinsig | agreement | slow xin=0.4 | 0.002858 | FS | model against extracted |
-| pinsig | agreement | slow xin=0.8 | 0.008726 | FS | model against extracted |
-| pinsig | agreement | fast xin=-0.8 | 0.012928 | FS | model against extracted |
-| pinsig | agreement | fast xin=-0.4 | 0.009376 | FS | model against extracted |
-| pinsig | agreement | fast xin=0.0 | 0.009536 | FS | model against extracted |
-| pinsig | agreement | fast xin=0.4 | 0.010818 | FS | model against extracted |
-| pinsig | agreement | fast xin=0.8 | 0.01037 | FS | model against extracted |
+| pinsig | agreement | tt | 0.005691 | FS | model against extracted |
+| pinsig | agreement | slow | 0.008726 | FS | model against extracted |
+| pinsig | agreement | fast | 0.012928 | FS | model against extracted |
 | pinsig | decimator_bench | tt | 0 |  | RTL |
 | pinsig | decimator_coverage | tt | 321 |  | RTL |
 | pinsig | decimator_reset | tt | 0 |  | RTL |
@@ -188,22 +178,10 @@ Each value of each run, as signoff recorded it in its table of values.
 | pinsig | decimator_hold_slow | tt | 0.75 | ns | flow |
 | pinsig | decimator_setup_fast | tt | 13.627 | ns | flow |
 | pinsig | decimator_hold_fast | tt | 0.248 | ns | flow |
-| pinsig | int2_memory | tt xin=-0.8 | 0.004218 | FS | extracted |
-| pinsig | int2_memory | tt xin=-0.4 | 0.00369 | FS | extracted |
-| pinsig | int2_memory | tt xin=0.0 | 0.003442 | FS | extracted |
-| pinsig | int2_memory | tt xin=0.4 | 0.003115 | FS | extracted |
-| pinsig | int2_memory | tt xin=0.8 | 0.00362 | FS | extracted |
-| pinsig | int2_memory | slow xin=-0.8 | 0.002269 | FS | extracted |
-| pinsig | int2_memory | slow xin=-0.4 | 0.00198 | FS | extracted |
-| pinsig | int2_memory | slow xin=0.0 | 0.002427 | FS | extracted |
-| pinsig | int2_memory | slow xin=0.4 | 0.002462 | FS | extracted |
-| pinsig | int2_memory | slow xin=0.8 | 0.002525 | FS | extracted |
-| pinsig | int2_memory | fast xin=-0.8 | 0.004499 | FS | extracted |
-| pinsig | int2_memory | fast xin=-0.4 | 0.00451 | FS | extracted |
-| pinsig | int2_memory | fast xin=0.0 | 0.004607 | FS | extracted |
-| pinsig | int2_memory | fast xin=0.4 | 0.00449 | FS | extracted |
-| pinsig | int2_memory | fast xin=0.8 | 0.004057 | FS | extracted |
-| pinsig | late_decision | slow | 0.00862 | FS | extracted |
+| pinsig | int2_memory | tt | 0.004088 | FS | extracted |
+| pinsig | int2_memory | slow | 0.002743 | FS | extracted |
+| pinsig | int2_memory | fast | 0.005221 | FS | extracted |
+| pinsig | late_decision | slow | 0.00767 | FS | extracted |
 | pinsig | loop_a1 | tt | 0.502986 |  | model |
 | pinsig | loop_a1 | slow | 0.501603 |  | model |
 | pinsig | loop_a1 | fast | 0.503626 |  | model |
@@ -213,21 +191,21 @@ Each value of each run, as signoff recorded it in its table of values.
 | pinsig | loop_b2 | tt | 0.125558 |  | model |
 | pinsig | loop_b2 | slow | 0.123717 |  | model |
 | pinsig | loop_b2 | fast | 0.126397 |  | model |
-| integrator1 | charge_margin | tt | 4.5429 | ns | extracted |
-| integrator1 | charge_margin | slow | 2.0901 | ns | extracted |
-| integrator1 | charge_margin | fast | 5.3577 | ns | extracted |
+| integrator1 | charge_margin | tt | 4.54341 | ns | extracted |
+| integrator1 | charge_margin | slow | 2.08894 | ns | extracted |
+| integrator1 | charge_margin | fast | 5.35755 | ns | extracted |
 
 ## Plots
 
-Model output spectrum at the corner of the lowest SNDR (slow), 2^16 bits with a Hann window, from the sndr run folder of signoff/pinsig.toml at commit 149cb37, report of 2026-12-24 11:43 UTC. Tag: model.
+Model output spectrum at the corner of the lowest SNDR (slow), 2^16 bits with a Hann window, from the sndr run folder of signoff/pinsig.toml at commit 51cf5b6, report of 2026-12-25 01:54 UTC. Tag: model.
 
 ![Model spectrum](datasheet_spectrum.png)
 
-First-integrator step deviation from the straight line across the input range, at tt, slow, fast, from the int1_linearity run folders of signoff/pinsig.toml at commit 149cb37, report of 2026-12-24 11:43 UTC. The dashed lines are the limit. Tag: extracted.
+First-integrator step deviation from the straight line across the input range, at tt, slow, fast, from the int1_linearity run folders of signoff/pinsig.toml at commit 51cf5b6, report of 2026-12-25 01:54 UTC. The dashed lines are the limit. Tag: extracted.
 
 ![Step deviation](datasheet_linearity.png)
 
-First-integrator steps after enable against the steady-state step of the same DAC bit, at tt, slow, fast, from the wakeup run folders of signoff/pinsig.toml at commit 149cb37, report of 2026-12-24 11:43 UTC. Steps that end after the vertical line must stay within the dashed lines. Tag: extracted.
+First-integrator steps after enable against the steady-state step of the same DAC bit, at tt, slow, fast, from the wakeup run folders of signoff/pinsig.toml at commit 51cf5b6, report of 2026-12-25 01:54 UTC. Steps that end after the vertical line must stay within the dashed lines. Tag: extracted.
 
 ![Wake-up steps](datasheet_wakeup.png)
 
