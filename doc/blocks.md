@@ -4,7 +4,7 @@ Each deck in bench/blocks drives one block of the schematic netlists from bench 
 
 A run fails when ngspice fails, when one of its measures fails or prints an empty figure, or when the deck's failures figure is not 0. Four decks count failed checks in failures: ctrl_sequence checks the whole control sequence, ctrl_drivers checks the cut-down control of the first-integrator benches against the whole one, latch_decide checks its decisions and isrc_static checks its sleep current. In isrc_charge and zcd_delay every figure must be measured, and the numbers are recorded without limits.
 
-The corners are those of the sign-off configuration: tt (27 C, 1.8 V), slow (ss, -40 C, 1.71 V, passives high) and fast (ff, 85 C, 1.89 V, passives low). Every figure below but those of ctrl_drivers is from `make blocks` on commit 26bbeab, on the schematic with junction areas, and all fifteen runs passed. The ctrl_drivers deck came later; its figures are from its three runs through bench/run_corner.py, as `make blocks` runs them, on commit 4ebacd1 with the failures count that the commit which adds this section puts in the deck, and all three passed.
+The corners are those of the sign-off configuration: tt (27 C, 1.8 V), slow (ss, -40 C, 1.71 V, passives high) and fast (ff, 85 C, 1.89 V, passives low). Every figure below but those of ctrl_drivers is from `make blocks` on commit 26bbeab, on the schematic with junction areas, and all fifteen runs passed. The ctrl_drivers deck came later; its figures are from its three runs through bench/run_corner.py, as `make blocks` runs them, on the deck and netlists of commit 713e7f6, and all three passed.
 
 ## isrc_static
 
