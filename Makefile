@@ -32,7 +32,8 @@ stimulus:
 
 # TYPICAL RUN
 # The agreement bench at typical: the whole modulator on transistors, 200 cycles from reset at each of the
-# five DC inputs of the function rows, five runs side by side, with the model fitted beside them.
+# five DC inputs of the function rows, with the model fitted once; the fit and the five runs go a third of the
+# cores at a time (bench/agreement.py).
 typ: netlists build/layout/integrator1.gds
 	$(SIGNOFF) sim $(CONFIG) agreement --corner tt
 

@@ -20,8 +20,8 @@ from transfers import MeasureError  # noqa: E402
 DECK = ROOT / "bench/agreement.sp"
 # signoff runs the bench at its three corners at once, so each run takes a third of the cores for its six
 # ngspice processes (three on eight cores, one on two). Six each put 18 processes and the deck benches beside
-# them on eight cores, which raised the CPU time of a transistor run by about a third and made the wakeup
-# runs time out (note ci-time-agreement).
+# them on eight cores, which raised the CPU time of a transistor run to 956 to 985 s, against 650 to 870 s
+# eight at a time, and made the wakeup runs time out (note ci-time-agreement).
 WORKERS = min(len(INPUTS) + 1, max(1, math.ceil(len(os.sched_getaffinity(0)) / 3)))
 POWER = re.compile(r"^power_mw = (\S+)\s*$", re.MULTILINE)
 TRANSISTOR_NAMES = ("transistor_estimate", "dc_error", "int2_step_error", "power_mw", "transfers", "cpu_s")

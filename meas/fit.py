@@ -69,8 +69,8 @@ def segments(plot, vdd):
 
 
 def loop_steps(plot, vdd, end):
-    """INT1 and INT2 steps of the loop segment, read as the agreement bench reads its transistor runs: held states on
-    the fixed charge line of each Vx node."""
+    """INT1 and INT2 steps of the loop segment, read as the agreement bench reads its transistor runs: held
+    states on the fixed charge line of each Vx node."""
     window = Window(plot, end)
     found = record_transfers(window, vdd, prefix="")
     time, half = window["time"], vdd / 2
