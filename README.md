@@ -54,7 +54,7 @@ The first integrator is drawn (doc/layout.md), and signoff/pinsig.toml simulates
 | decimator_bench, decimator_coverage, decimator_reset | decimator: failures, words_checked, unknown_outputs | 0, at least 100, 0 | 0, 321, 0 | | | RTL in Icarus | met |
 | decimator_route and the four slack rows | decimator_flow: drc_violations, setup and hold slack (ns) at the slow and fast libraries, 5% derate | 0, at least 0 | 0 violations, setup 5.582 and 13.627, hold 0.750 and 0.248 | | | routed decimator | met |
 
-All figures are from the clean-clone run of .ci/run on commit 51cf5b6 (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml), which ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The function, active_power and int2_memory rows now read the agreement bench's five transistor runs of 200 cycles from reset, where they read the modulator bench's shorter runs of 88 cycles before. Input by input, on the same circuit, they moved by at most 0.0009 FS (function), 0.002 mW (active_power) and 0.0008 FS (int2_memory) against the clean-clone run of commit 149cb37. The charge_margin row of the integrator1 configuration (kind analog) also simulates the kit's hd cells inside integrator1 from their extracted layouts, which is why it differs a little from the charge_margin row of pinsig. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The decimator's flow judges the slow and fast Liberty corners of the hd library itself. The crossings outside CI are in doc/crossings.md and the overload run, on transistors and in the model, in doc/overload.md.
+All figures are from the clean-clone runs of .ci/run on commits 51cf5b6 and fa0554b, which gave the same figures (doc/datasheet.md is from the later one; `make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml), each ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The function, active_power and int2_memory rows now read the agreement bench's five transistor runs of 200 cycles from reset, where they read the modulator bench's shorter runs of 88 cycles before. Input by input, on the same circuit, they moved by at most 0.0009 FS (function), 0.002 mW (active_power) and 0.0008 FS (int2_memory) against the clean-clone run of commit 149cb37. The charge_margin row of the integrator1 configuration (kind analog) also simulates the kit's hd cells inside integrator1 from their extracted layouts, which is why it differs a little from the charge_margin row of pinsig. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The decimator's flow judges the slow and fast Liberty corners of the hd library itself. The crossings outside CI are in doc/crossings.md and the overload run, on transistors and in the model, in doc/overload.md.
 
 The sndr row is pending. The model fitted at slow and fast misses 60 dB by 1.7 and 0.7 dB, through the first integrator's crossing-error and input-sampling terms, which are the error that the linearity row also misses (note model-sndr-corners). Cd2 drawn as half a unit takes the model at tt from 61.6 to 57.35 dB, but signoff cannot judge that fault on the sndr row while the row fails at two corners without it, so it stands in signoff/pending. The same patch is also a fault on the loop_b2 row, which holds the fitted b2 within 10% of Cd2/Cf2 = 1/8, and there it is caught at every corner (b2 from 0.0627 to 0.0638).
 
@@ -66,50 +66,51 @@ No block has a feedback amplifier or a self-biased loop, so no stability or star
 
 ## CPU time
 
-CI should take under 30 minutes on 8 cores and under 200 CPU-minutes (12,000 CPU-seconds) in all, which is what a machine with two cores needs to finish within CI's 120 minutes. It takes neither yet. The clean-clone run of .ci/run on commit 51cf5b6 (empty HOME, 8 cores, nothing else running, `/usr/bin/time -v bash .ci/run`) took 54 minutes 4 seconds and 21,450 CPU-seconds (user 21,366 s, system 84 s), 357 CPU-minutes; a machine with two cores would need about three hours.
+CI should take under 30 minutes on 8 cores and under 200 CPU-minutes (12,000 CPU-seconds) in all, which is what a machine with two cores needs to finish within CI's 120 minutes. It takes neither yet. The last clean-clone run of .ci/run, on commit fa0554b (empty HOME, 8 cores, nothing else running, `/usr/bin/time -v bash .ci/run`), took 49 minutes 19 seconds and 19,719 CPU-seconds (user 19,637 s, system 82 s), 329 CPU-minutes; a machine with two cores would need about two hours and three quarters. The run before it, of the same benches on commit 51cf5b6, took 54 minutes 4 seconds and 21,450 CPU-seconds, so two runs of the same benches differ by about 8 %.
 
 | Clean-clone run | Wall time on 8 cores | CPU-seconds | CPU-minutes |
 |---|---|---|---|
 | commit 6eb3cfb, modulator bench, agreement bench once per input | 70:49 | 28,510 | 475 |
 | commit cb443e0, agreement bench once per corner with six processes at once | 59:16 | 23,866 | 398 |
 | commit 51cf5b6, the same with a third of the cores per corner | 54:04 | 21,450 | 357 |
+| commit fa0554b, the same benches | 49:19 | 19,719 | 329 |
 
-Between the first two, the modulator bench left (fifteen whole-modulator runs of 88 cycles), the agreement bench fits once per corner instead of once per input (twelve fits fewer), and the first-integrator benches load INT1 with ctrl's drivers alone (note int1-bench-cost). In the second run the three corners of the agreement bench ran eighteen ngspice processes beside the deck benches, about 23 on 8 cores, which raised the CPU time of every transistor run to 956 to 985 s and timed out two wakeup runs; with a third of the cores each, the third run has every figure (review finding 43, note ci-time-agreement).
+Between the first two, the modulator bench left (fifteen whole-modulator runs of 88 cycles), the agreement bench fits once per corner instead of once per input (twelve fits fewer), and the first-integrator benches load INT1 with ctrl's drivers alone (note int1-bench-cost). In the second run the three corners of the agreement bench ran eighteen ngspice processes beside the deck benches, about 23 on 8 cores, which raised the CPU time of every transistor run to 956 to 985 s and timed out two wakeup runs; with a third of the cores each, the later runs have every figure (review finding 43, note ci-time-agreement).
 
 ### Where the time goes, and the budget
 
-CPU time of the last run by part. The agreement and sndr benches print the CPU time of each of their ngspice processes (cpu_s and fit_cpu_s). signoff runs the deck benches itself and records no CPU time, so their figures are the CPU time per run measured in note int1-bench-cost, and about 30 s a run for sleep (36 to 41 s of wall time in the fault phase of this run, its least loaded part). The rest is the measured total less every line above it. The targets add up to the goal with the rest where it is and the fits at their cost off a loaded machine, so the target of the floor shows what the goal takes.
+CPU time of the last run (commit fa0554b) by part. The agreement and sndr benches print the CPU time of each of their ngspice processes (cpu_s and fit_cpu_s). signoff runs the deck benches itself and records no CPU time, so their figures are the CPU time per run measured in note int1-bench-cost, and about 30 s a run for sleep (32 to 47 s of wall time in the fault phase of this run, its least loaded part). The rest is the measured total less every line above it. The targets add up to the goal with the rest where it is and the fits at their cost off a loaded machine, so the target of the floor shows what the goal takes.
 
 | Part | Runs in CI | Last run (CPU-s) | Target (CPU-s) | What the target needs |
 |---|---|---|---|---|
-| Floor: the agreement bench's transistor runs, 210 cycles each (4.2 us) | 15 | 12,276 (694 to 921 a run, 3.9 s a cycle) | 5,050 (1.6 s a cycle) | A cheaper transistor cycle. The options tried on the deck moved a figure past its allowance or turned runs near full scale into overloads; the control block with fewer flip-flops took 15 % less in one run (note ci-time-agreement). The specification fixes the record. |
-| Fits in the agreement and sndr benches | 6 | 2,104 (324 to 376 a fit) | 1,800 | The same record and options. In the lighter fault phase of this run the fits of the sndr reruns (the same deck, Cd2 patched) took 253 to 278 s. |
-| Fits of the two Cd2 faults, reruns of the sndr bench | 6 | 1,605 | 800 | One entry for the patch, once the sndr row can judge it. |
+| Floor: the agreement bench's transistor runs, 210 cycles each (4.2 us) | 15 | 11,246 (626 to 827 a run, 3.6 s a cycle) | 5,570 (1.8 s a cycle) | A cheaper transistor cycle. The options tried on the deck moved a figure past its allowance or turned runs near full scale into overloads; the control block with fewer flip-flops took 15 % less in one run (note ci-time-agreement). The specification fixes the record. |
+| Fits in the agreement and sndr benches | 6 | 1,912 (298 to 335 a fit) | 1,800 | The same record and options. In the lighter fault phase of this run the fits of the sndr reruns (the same deck, Cd2 patched) took 257 to 284 s. |
+| Fits of the two Cd2 faults, reruns of the sndr bench | 6 | 1,621 | 800 | One entry for the patch, once the sndr row can judge it. |
 | int1_linearity | 3 | about 1,440 | 1,050 | 350 s a run; no lever tried so far stays within the allowances (note int1-bench-cost). |
 | wakeup | 3 | about 1,470 | 750 | 250 s a run, as above. |
 | int1_step, in both configurations | 16 | about 450 | 450 | |
 | late_decision | 1 | about 120 | 120 | |
 | sleep, and the sleep fault's reruns | 6 | about 180 | 180 | |
-| The rest: Python readers, the model in Icarus, the decimator and its flow, build, layout and the integrator1 checks, pytest, signoff | | 1,806 | 1,800 | |
-| Total | | 21,450 (357 minutes) | 12,000 (200 minutes) | |
+| The rest: Python readers, the model in Icarus, the decimator and its flow, build, layout and the integrator1 checks, pytest, signoff | | 1,280 | 1,280 | |
+| Total | | 19,719 (329 minutes) | 12,000 (200 minutes) | |
 
-At 240 CPU-minutes, with the other targets as in the table, the floor could take 7,450 s, 2.4 s a cycle. Wall time follows the CPU time: the last run kept 6.6 of the 8 cores busy on average, so 200 CPU-minutes would be about 30 minutes.
+At 240 CPU-minutes, with the other targets as in the table, the floor could take 7,970 s, 2.5 s a cycle. Wall time follows the CPU time: the last run kept 6.7 of the 8 cores busy on average, so 200 CPU-minutes would be about 30 minutes.
 
 Wall time of each bench in the run folders of the last run (from the first file that signoff wrote to the last), with up to 14 ngspice processes on the 8 cores at a time:
 
 | Bench | Runs in CI | Wall per run (s) | Options |
 |---|---|---|---|
-| int1_step | 13 (3 corners, 10 seeds at slow), and 3 in signoff/integrator1.toml | 30 to 57 | KLU, reltol=1e-4 |
-| int1_linearity | 3 | 1,129 to 1,260 | KLU, reltol=1e-4, with the calibration run of Vx1 |
-| wakeup | 3 | 1,039 to 1,214 | KLU, reltol=1e-4, with the calibration run of Vx1 |
-| sleep | 3 | 70 to 92 | KLU |
-| late_decision | 1 (slow) | 218 | KLU, reltol=1e-4 |
-| sndr | 3 | 567 to 639 | characterisation, then 66,560 model cycles in Icarus |
-| agreement | 3 (one a corner) | 2,432 to 2,537 | the fit and five 200-cycle transistor runs (KLU, bypass), three at a time, then 200 model cycles at each input |
+| int1_step | 13 (3 corners, 10 seeds at slow), and 3 in signoff/integrator1.toml | 28 to 39 | KLU, reltol=1e-4 |
+| int1_linearity | 3 | 1,024 to 1,058 | KLU, reltol=1e-4, with the calibration run of Vx1 |
+| wakeup | 3 | 919 to 1,099 | KLU, reltol=1e-4, with the calibration run of Vx1 |
+| sleep | 3 | 72 to 85 | KLU |
+| late_decision | 1 (slow) | 201 | KLU, reltol=1e-4 |
+| sndr | 3 | 536 to 595 | characterisation, then 66,560 model cycles in Icarus |
+| agreement | 3 (one a corner) | 2,248 to 2,270 | the fit and five 200-cycle transistor runs (KLU, bypass), three at a time, then 200 model cycles at each input |
 | decimator | 1 | 1 | Icarus |
-| decimator_flow | 1 | 351 | ORFS on two threads, then STA at each corner |
+| decimator_flow | 1 | 364 | ORFS on two threads, then STA at each corner |
 
-The faults check took 552 s more: it reruns the sleep bench and the sndr bench at each corner with their patches, and the decimator bench once. The accuracy of each bench is shown in the note bench-accuracy.
+The faults check took 549 s more: it reruns the sleep bench and the sndr bench at each corner with their patches, and the decimator bench once. The accuracy of each bench is shown in the note bench-accuracy.
 
 ## Tools
 

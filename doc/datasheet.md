@@ -8,8 +8,8 @@ Every figure below comes from the last `signoff run` of each configuration and i
 
 | Configuration | Verdict | Commit | Report date (UTC) |
 |---|---|---|---|
-| signoff/pinsig.toml | OPEN | 51cf5b6 | 2026-12-25 01:54 |
-| signoff/integrator1.toml | PASS | 51cf5b6 | 2026-12-25 01:01 |
+| signoff/pinsig.toml | OPEN | fa0554b | 2026-12-25 02:50 |
+| signoff/integrator1.toml | PASS | fa0554b | 2026-12-25 02:02 |
 
 We use these tags:
 - extracted: in signoff/pinsig.toml the first integrator is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas. In signoff/integrator1.toml the kit cells inside the first integrator are extracted too.
@@ -26,7 +26,7 @@ We use these tags:
 
 ## Rows of signoff/pinsig.toml
 
-From signoff/pinsig.toml at commit 51cf5b6, report of 2026-12-25 01:54 UTC. Where gives the corner, the sample or the input of the worst value.
+From signoff/pinsig.toml at commit fa0554b, report of 2026-12-25 02:50 UTC. Where gives the corner, the sample or the input of the worst value.
 
 | Row | Description | Limit | Worst | Unit | Where | Tag | Status |
 |---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Other checks of the same run:
 
 ## Rows of signoff/integrator1.toml
 
-From signoff/integrator1.toml at commit 51cf5b6, report of 2026-12-25 01:01 UTC. Where gives the corner, the sample or the input of the worst value.
+From signoff/integrator1.toml at commit fa0554b, report of 2026-12-25 02:02 UTC. Where gives the corner, the sample or the input of the worst value.
 
 | Row | Description | Limit | Worst | Unit | Where | Tag | Status |
 |---|---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ Other figures of the same run:
 
 ## Whole modulator at each input
 
-The agreement bench runs the whole modulator on transistors for 200 cycles from reset at each DC input, and the fitted model at the same input. The function, active_power, agreement and int2_memory rows take the worst of the five. From the agreement run folders of signoff/pinsig.toml at commit 51cf5b6, report of 2026-12-25 01:54 UTC.
+The agreement bench runs the whole modulator on transistors for 200 cycles from reset at each DC input, and the fitted model at the same input. The function, active_power, agreement and int2_memory rows take the worst of the five. From the agreement run folders of signoff/pinsig.toml at commit fa0554b, report of 2026-12-25 02:50 UTC.
 
 | Corner | Input (FS) | Transistor estimate | Model estimate | dc_error (FS) | estimate_error (FS) | power_mw | int2_step_error (FS) |
 |---|---|---|---|---|---|---|---|
@@ -197,15 +197,15 @@ Each value of each run, as signoff recorded it in its table of values.
 
 ## Plots
 
-Model output spectrum at the corner of the lowest SNDR (slow), 2^16 bits with a Hann window, from the sndr run folder of signoff/pinsig.toml at commit 51cf5b6, report of 2026-12-25 01:54 UTC. Tag: model.
+Model output spectrum at the corner of the lowest SNDR (slow), 2^16 bits with a Hann window, from the sndr run folder of signoff/pinsig.toml at commit fa0554b, report of 2026-12-25 02:50 UTC. Tag: model.
 
 ![Model spectrum](datasheet_spectrum.png)
 
-First-integrator step deviation from the straight line across the input range, at tt, slow, fast, from the int1_linearity run folders of signoff/pinsig.toml at commit 51cf5b6, report of 2026-12-25 01:54 UTC. The dashed lines are the limit. Tag: extracted.
+First-integrator step deviation from the straight line across the input range, at tt, slow, fast, from the int1_linearity run folders of signoff/pinsig.toml at commit fa0554b, report of 2026-12-25 02:50 UTC. The dashed lines are the limit. Tag: extracted.
 
 ![Step deviation](datasheet_linearity.png)
 
-First-integrator steps after enable against the steady-state step of the same DAC bit, at tt, slow, fast, from the wakeup run folders of signoff/pinsig.toml at commit 51cf5b6, report of 2026-12-25 01:54 UTC. Steps that end after the vertical line must stay within the dashed lines. Tag: extracted.
+First-integrator steps after enable against the steady-state step of the same DAC bit, at tt, slow, fast, from the wakeup run folders of signoff/pinsig.toml at commit fa0554b, report of 2026-12-25 02:50 UTC. Steps that end after the vertical line must stay within the dashed lines. Tag: extracted.
 
 ![Wake-up steps](datasheet_wakeup.png)
 

@@ -72,4 +72,4 @@ So the agreement runs keep their deck. At 650 to 870 s a run on a loaded machine
 
 The first clean-clone run with the agreement bench once per corner (commit cb443e0, empty HOME, 8 cores, `/usr/bin/time -v bash .ci/run`) took 59 minutes 16 seconds and 23,866 CPU-seconds. signoff ran the bench's three corners at once beside five deck benches, and each corner started its fit and its five transistor runs together, about 23 ngspice processes on 8 cores for most of the run. Each transistor run took 956 to 985 CPU-seconds, against 650 to 870 s in the batches of eight above, and each fit 377 to 389 s, against 226 to 288 s for the fits of the sndr reruns in the lighter fault phase of that run (the same deck on the circuit with Cd2 patched). The wakeup runs at tt and slow did not finish within signoff's 30 minutes, so the wakeup row had only its fast figure; it stood open, so the run still ended SIGNOFF OPEN.
 
-Cause: the bench started six processes without regard to the two other corners and the deck benches that signoff runs beside it. Fix: it starts them a third of the cores at a time (three on eight cores, one on two), the fit first, since it is the shortest job and the model side waits for it. The clean-clone run of commit 51cf5b6 took 54 minutes 4 seconds and 21,450 CPU-seconds, with up to 14 ngspice processes at a time, transistor runs of 694 to 921 s and fits of 354 to 376 s, and every wakeup figure. Only the order of the runs changed. The figures that both logs print (the linearity, sndr, sndr_stretch and offset lines) are the same; the earlier run's other figures were not kept. Every figure of the agreement bench at tt in the later run equals, to the printed digit, that of a run of the bench alone at tt with all six processes at once (`signoff sim signoff/pinsig.toml agreement --corner tt` on commit 713e7f6).
+Cause: the bench started six processes without regard to the two other corners and the deck benches that signoff runs beside it. Fix: it starts them a third of the cores at a time (three on eight cores, one on two), the fit first, since it is the shortest job and the model side waits for it. The clean-clone run of commit 51cf5b6 took 54 minutes 4 seconds and 21,450 CPU-seconds, with up to 14 ngspice processes at a time, transistor runs of 694 to 921 s and fits of 354 to 376 s, and every wakeup figure. Only the order of the runs changed. The figures that both logs print (the linearity, sndr, sndr_stretch and offset lines) are the same; the earlier run's other figures were not kept. Every figure of the agreement bench at tt in the later run equals, to the printed digit, that of a run of the bench alone at tt with all six processes at once (`signoff sim signoff/pinsig.toml agreement --corner tt` on commit 713e7f6). A second clean-clone run of the same benches, on commit fa0554b, gave the same figures in 49 minutes 19 seconds and 19,719 CPU-seconds, with transistor runs of 626 to 827 s, so the CPU time of one run of the whole CI scatters by about 8 % on this machine.
