@@ -66,7 +66,7 @@ A maximum step of 0.15 ns (`tran 0.1n 4.2u 0 0.15n`), at tt and 0.8 only: 610 s 
 
 The control block with fewer cells (five flip-flops, three dfrtn_1 and two dfrtp_1, and five small gates in place of nine flip-flops, seven dfrtn_1 and two dfrtp_1, an and2b_1 and a nor3_1 for the wake-up count and the overload history; the six driver cells unchanged; not committed), at tt and 0.8 in the agreement deck as committed: 622 s against 732 s, estimate 0.7760 (-0.0011), int2_step_error 0.0034, power_mw 1.761. It was run on one input, in a batch beside other runs, and the control logic would need its own sequence checks (bench/blocks/ctrl_sequence.sp at three corners) and every row judged again before it could go in, so it is recorded here as the lever with the most left in it and is not in this landing.
 
-So the agreement runs keep their deck. At 650 to 870 s a run on a loaded machine, 3.1 to 4.1 s a cycle, the fifteen runs take about 11,000 s, 180 CPU-minutes, of the 200 that the whole run may spend; in the clean-clone run of commit 51cf5b6 they took 12,276 s, 3.9 s a cycle (the README's budget table).
+So the agreement runs keep their deck. At 650 to 870 s a run on a loaded machine, 3.1 to 4.1 s a cycle, the fifteen runs take about 11,000 s, 180 CPU-minutes, of the 200 that the whole run may spend; in the clean-clone runs they took 12,276 s, 3.9 s a cycle (commit 51cf5b6), and 11,246 s, 3.6 s a cycle (commit fa0554b, the README's budget table).
 
 ## The agreement bench against the cores
 
