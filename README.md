@@ -54,7 +54,7 @@ The first integrator is drawn (doc/layout.md), and signoff/pinsig.toml simulates
 | decimator_bench, decimator_coverage, decimator_reset | decimator: failures, words_checked, unknown_outputs | 0, at least 100, 0 | 0, 321, 0 | | | RTL in Icarus | met |
 | decimator_route and the four slack rows | decimator_flow: drc_violations, setup and hold slack (ns) at the slow and fast libraries, 5% derate | 0, at least 0 | 0 violations, setup 5.582 and 13.627, hold 0.750 and 0.248 | | | routed decimator | met |
 
-All figures are from the clean-clone runs of .ci/run on commits 51cf5b6 and fa0554b, which gave the same figures (doc/datasheet.md is from the later one; `make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml), each ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The function, active_power and int2_memory rows now read the agreement bench's five transistor runs of 200 cycles from reset, where they read the modulator bench's shorter runs of 88 cycles before. Input by input, on the same circuit, they moved by at most 0.0009 FS (function), 0.002 mW (active_power) and 0.0008 FS (int2_memory) against the clean-clone run of commit 149cb37. The charge_margin row of the integrator1 configuration (kind analog) also simulates the kit's hd cells inside integrator1 from their extracted layouts, which is why it differs a little from the charge_margin row of pinsig. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The decimator's flow judges the slow and fast Liberty corners of the hd library itself. The crossings outside CI are in doc/crossings.md and the overload run, on transistors and in the model, in doc/overload.md.
+All figures are from the clean-clone runs of .ci/run on commits 51cf5b6 and fa0554b, which gave the same figures; doc/datasheet.md is from the later one. Each run (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml) ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The function, active_power and int2_memory rows now read the agreement bench's five transistor runs of 200 cycles from reset, where they read the modulator bench's shorter runs of 88 cycles before. Input by input, on the same circuit, they moved by at most 0.0009 FS (function), 0.002 mW (active_power) and 0.0008 FS (int2_memory) against the clean-clone run of commit 149cb37. The charge_margin row of the integrator1 configuration (kind analog) also simulates the kit's hd cells inside integrator1 from their extracted layouts, which is why it differs a little from the charge_margin row of pinsig. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The decimator's flow judges the slow and fast Liberty corners of the hd library itself. The crossings outside CI are in doc/crossings.md and the overload run, on transistors and in the model, in doc/overload.md.
 
 The sndr row is pending. The model fitted at slow and fast misses 60 dB by 1.7 and 0.7 dB, through the first integrator's crossing-error and input-sampling terms, which are the error that the linearity row also misses (note model-sndr-corners). Cd2 drawn as half a unit takes the model at tt from 61.6 to 57.35 dB, but signoff cannot judge that fault on the sndr row while the row fails at two corners without it, so it stands in signoff/pending. The same patch is also a fault on the loop_b2 row, which holds the fitted b2 within 10% of Cd2/Cf2 = 1/8, and there it is caught at every corner (b2 from 0.0627 to 0.0638).
 
