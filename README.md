@@ -66,7 +66,7 @@ No block has a feedback amplifier or a self-biased loop, so no stability or star
 
 ## CPU time
 
-CI should take under 30 minutes on 8 cores and under 200 CPU-minutes (12,000 CPU-seconds) in all, which is what a machine with two cores needs to finish within CI's 120 minutes. It takes neither yet. The last clean-clone run of .ci/run, on commit fa0554b (empty HOME, 8 cores, nothing else running, `/usr/bin/time -v bash .ci/run`), took 49 minutes 19 seconds and 19,719 CPU-seconds (user 19,637 s, system 82 s), 329 CPU-minutes; a machine with two cores would need about two hours and three quarters. The run before it, of the same benches on commit 51cf5b6, took 54 minutes 4 seconds and 21,450 CPU-seconds, so two runs of the same benches differ by about 8 %.
+CI should take under 30 minutes on 8 cores and under 200 CPU-minutes (12,000 CPU-seconds) in all, which is what a machine with two cores needs to finish within CI's 120 minutes. It takes neither yet. The last clean-clone run of .ci/run, on commit fa0554b (empty HOME, 8 cores, nothing else running, `/usr/bin/time -v bash .ci/run`), took 49 minutes 19 seconds and 19,719 CPU-seconds (user 19,637 s, system 82 s), 329 CPU-minutes; a machine with two cores would need about two hours and three quarters. The run before it, of the same benches on commit 51cf5b6, took 54 minutes 4 seconds and 21,450 CPU-seconds, so two runs of the same benches differ by about 8 %. A third run of the same benches, on commit b1aac72 beside a copy of the locked limits, took 43 minutes 28 seconds and 17,520 CPU-seconds and ended as the others did, with the lock check passed; the tables below are from the run of fa0554b.
 
 | Clean-clone run | Wall time on 8 cores | CPU-seconds | CPU-minutes |
 |---|---|---|---|
@@ -74,6 +74,7 @@ CI should take under 30 minutes on 8 cores and under 200 CPU-minutes (12,000 CPU
 | commit cb443e0, agreement bench once per corner with six processes at once | 59:16 | 23,866 | 398 |
 | commit 51cf5b6, the same with a third of the cores per corner | 54:04 | 21,450 | 357 |
 | commit fa0554b, the same benches | 49:19 | 19,719 | 329 |
+| commit b1aac72, the same benches, beside a copy of the locked limits with CI=true | 43:28 | 17,520 | 292 |
 
 Between the first two, the modulator bench left (fifteen whole-modulator runs of 88 cycles), the agreement bench fits once per corner instead of once per input (twelve fits fewer), and the first-integrator benches load INT1 with ctrl's drivers alone (note int1-bench-cost). In the second run the three corners of the agreement bench ran eighteen ngspice processes beside the deck benches, about 23 on 8 cores, which raised the CPU time of every transistor run to 956 to 985 s and timed out two wakeup runs; with a third of the cores each, the later runs have every figure (review finding 43, note ci-time-agreement).
 
