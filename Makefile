@@ -8,7 +8,7 @@ CONFIG := signoff/pinsig.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists stimulus typ corners crossings overload blocks layout layout-gds model sndr overload-model decimator decimator-flow test datasheet clean
+.PHONY: all netlists stimulus typ corners crossings overload blocks layout layout-gds layout-png model sndr overload-model decimator decimator-flow test datasheet clean
 
 all: netlists
 
@@ -46,18 +46,24 @@ corners: netlists build/layout/integrator1.gds
 
 # CROSSINGS
 # Each block's shortest bench once at the corners that the specification's ranges allow but the sign-off
-# configuration does not hold. int1_step covers both integrators' blocks, bias and ctrl's clock and reset
-# drivers; sleep covers the power-down state; the modulator at an input of 0 covers the latch, the rest of ctrl
-# and the loop. Results go to doc/crossings.md.
-CROSSINGS := slow ss_cold_low_rc ff_hot_low_supply ff_hot_low_supply_high_rc
-RUN_CORNER := $(PYTHON) bench/run_corner.py
+# configuration does not hold, which bench/crossings.toml adds to it, on the extracted integrator1 as in CI.
+# int1_step covers both integrators' blocks, bias and ctrl's clock and reset drivers; sleep covers the
+# power-down state; the agreement bench covers the latch, the rest of ctrl and the loop at the five inputs of
+# the function row. A corner's run fails when a bench fails or misses a row. `make -j2 crossings` runs two
+# corners at once. Results go to doc/crossings.md.
+CROSSINGS := ss_cold_low_rc ff_hot_low_supply ff_hot_low_supply_high_rc ss_hot_low_supply_high_rc
 
-crossings: netlists
-	status=0; for corner in $(CROSSINGS); do \
-	    echo "== int1_step $$corner"; $(RUN_CORNER) bench/int1_step.sp $$corner --out build/crossings/int1_step/$$corner || status=1; \
-	    echo "== sleep $$corner"; $(RUN_CORNER) bench/sleep.sp $$corner --out build/crossings/sleep/$$corner || status=1; \
-	    echo "== modulator $$corner"; SIGNOFF_XIN=0 $(RUN_CORNER) bench/modulator.sp $$corner --out build/crossings/modulator/$$corner --post meas/modulator.py || status=1; \
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%: netlists build/layout/integrator1.gds
+	@status=0; for bench in int1_step sleep agreement; do \
+	    out=build/crossings/$*/$$bench; rm -rf $$out; mkdir -p $$out; echo "== $$bench $*"; \
+	    $(SIGNOFF) sim bench/crossings.toml $$bench --corner $* --out $$out >$$out.txt 2>&1 || status=1; \
+	    grep -E '^(row|$$bench $*:)' $$out.txt | cut -c1-400; \
+	    if grep -q '^row .*missed' $$out.txt; then status=1; fi; \
 	done; exit $$status
+
+RUN_CORNER := $(PYTHON) bench/run_corner.py
 
 # OVERLOAD RUN
 # +1.2 FS and -1.2 FS for 20 cycles each, then 0.5 FS, on transistors at the slow and fast corners.
@@ -108,6 +114,12 @@ layout-gds:
 	@rm -f build/layout/integrator1.gds
 	$(MAGIC) layout/integrator1.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s build/layout/integrator1.gds
+
+# The committed picture of the layout in doc/; needs a Python with KLayout's module.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-png: layout-gds
+	$(KLAYOUT_PYTHON) doc/layout_integrator1.py
 
 layout: layout-gds netlists
 	$(SIGNOFF) run signoff/integrator1.toml

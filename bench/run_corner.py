@@ -1,7 +1,7 @@
-"""Runs a bench deck at a named corner, also one that the sign-off configuration does not hold (the
-crossings, the overload run, the block decks): the kit's combined models with the chosen process, supply,
-temperature and passives, the schematic netlists of build/xschem and the hd cell library, then the deck's
-post script. Prints the deck's figures and the CPU time of the ngspice process."""
+"""Runs a bench deck at a named corner on the schematic netlists (the overload run, the block decks): the kit's
+combined models with the chosen process, supply, temperature and passives, the schematic netlists of
+build/xschem and the hd cell library, then the deck's post script. Prints the deck's figures and the CPU time
+of the ngspice process."""
 
 import argparse
 import os
@@ -23,9 +23,6 @@ CORNERS = {
     "tt": ("tt", 1.8, 27, "typical"),
     "slow": ("ss", 1.71, -40, "high"),
     "fast": ("ff", 1.89, 85, "low"),
-    "ss_cold_low_rc": ("ss", 1.71, -40, "low"),
-    "ff_hot_low_supply": ("ff", 1.71, 85, "low"),
-    "ff_hot_low_supply_high_rc": ("ff", 1.71, 85, "high"),
 }
 
 

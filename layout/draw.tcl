@@ -79,6 +79,12 @@ proc via3 {x y {flat 0}} {
     pad via3 $x $y 0.16
 }
 
+proc via4 {x y} {
+    pad m4 $x $y 0.6
+    pad m5 $x $y 0.8
+    pad via4 $x $y 0.59
+}
+
 proc mcon {x y} {
     pad li $x $y 0.085
     pad m1 $x $y 0.16
@@ -196,6 +202,22 @@ proc mos {name type x y w l nf {flip 0} {pickup left}} {
     local m1 $firstdrain [expr {$fw + 0.65}] $lastdrain [expr {$fw + 0.97}]
     pin $name.d $firstdrain [expr {$fw + 0.65}] $lastdrain [expr {$fw + 0.97}]
     pin $name.box -0.5 -0.57 [expr {$length + 0.5}] [expr {$fw + 0.97}]
+}
+
+# POLY RESISTOR
+# A sky130_fd_pr__res_high_po_0p35 unit lying along x, centred on (x, y): the same shapes as the kit's
+# generator draws for l = 3 (a 2.84 um body between two 2.16 um contact heads), each head with its
+# local-interconnect-to-metal1 via. The heads are pins name.a (left) and name.b (right).
+proc polyres {name x y} {
+    rect ppolyres [expr {$x - 1.42}] [expr {$y - 0.175}] [expr {$x + 1.42}] [expr {$y + 0.175}]
+    foreach {side sign} {a -1 b 1} {
+        set inner [expr {$x + $sign * 1.42}]
+        set outer [expr {$x + $sign * 3.58}]
+        rect xpolycontact $inner [expr {$y - 0.175}] $outer [expr {$y + 0.175}]
+        rect m1 [expr {$x + $sign * 1.445}] [expr {$y - 0.125}] [expr {$x + $sign * 3.55}] [expr {$y + 0.125}]
+        rect viali [expr {$x + $sign * 1.505}] [expr {$y - 0.095}] [expr {$x + $sign * 3.49}] [expr {$y + 0.095}]
+        set ::device($name.$side) [list [expr {$x + $sign * 2.5}] $y]
+    }
 }
 
 # TAPS

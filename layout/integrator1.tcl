@@ -13,8 +13,8 @@ array set size {
     MPrn   {pfetlvt 1 0.35 1}
     MNsp   {nfetlvt 1 0.15 1}
     MPsp   {pfetlvt 1 0.35 1}
-    MNsz   {nfetlvt 3 0.15 1}
-    MPsz   {pfetlvt 1 0.35 1}
+    MNsz   {nfetlvt 4 0.15 1}
+    MPsz   {pfetlvt 2 0.35 1}
     MNrx   {nfetlvt 2 0.15 1}
     MPrx   {pfetlvt 2 0.35 1}
     MNru   {nfetlvt 4 0.15 2}
@@ -24,7 +24,7 @@ array set size {
     ZMPt   {pfet 80 1 8}
     ZMPs   {pfet 32 0.15 8}
     ZMPi1  {pfetlvt 16 0.35 4}
-    ZMPi2  {pfetlvt 20 0.35 4}
+    ZMPi2  {pfetlvt 17.2 0.35 4}
     ZMNd1  {nfet 4 0.3 1}
     ZMNd2  {nfet 4 0.3 1}
     ZMNx1  {nfet 3.4 0.3 1}
@@ -480,9 +480,33 @@ via3 14.58 $vcmxline
 wire m4 0.5 14.58 $vcmxline 14.58 -33.14 [lindex [centre IM4.b] 0] -33.14
 lassign [centre IM4.b] x y
 stack $x $y 4
+
+# TRIP REFERENCE
+# Four poly units in series from vcmx down to vmid, in the free area left of the switch row. MPi2 takes the
+# tap one unit down (vtrip) on a metal4 drop; vmid comes from the u1 reset switch on metal5, above the
+# metal4 spines.
+set tripx 6.5
+foreach {index y} {1 -4.0 2 -4.83 3 -5.66 4 -6.49} {
+    polyres RT$index $tripx $y
+}
+rect m1 3.14 -4.0 3.46 -4.83
+rect m1 8.84 -4.83 9.16 -5.66
+rect m1 4.44 -5.66 4.76 -6.49
+via1 9.7 -4.0
+via2 9.7 -4.0
+wire m3 0.33 9.7 -4.0 14.58 -4.0
+stack 3.3 -4.4 4
+wire m4 0.3 3.3 -4.4 3.3 -24.0
+via3 3.3 -24.0
 bus -24.0 {*}[gate B2] {*}[gate B3]
-wire m3 0.33 [lindex [gate B3] 0] -24.0 14.58 -24.0
-via3 14.58 -24.0
+wire m3 0.33 3.3 -24.0 [lindex [gate B2] 0] -24.0
+lassign [gapdrain ru] x y
+set x [expr {$x + 0.6}]
+wire m5 1.6 9.7 -6.49 $x -6.49 $x $y
+foreach {px py} [list 9.7 -6.49 $x $y] {
+    stack $px $py 4
+    via4 $px $py
+}
 
 # CHARGE SOURCE NETS
 # cs and the tail are short metal1 joins straight down the middle of the row.
@@ -576,6 +600,7 @@ foreach {name layer point} [list \
     portlabel $name $layer {*}$point [incr index]
 }
 netlabel vx m3 20.0 $trunk
+netlabel vtrip m4 3.3 -15.0
 netlabel e m3 50.0 -13.35
 
 select top cell

@@ -424,6 +424,11 @@ def render(sheet):
     lines += table(["Corner", "Process", "Supply (V)", "Temperature (C)", "Passives"],
                    [[name, corner.get("process", ""), corner.get("vdd", ""), corner.get("temp", ""),
                      corner.get("res", "typical")] for name, corner in main["config"]["corners"].items()])
+    lines += ["", "At every corner the benches feed vmid 0.75 V, vrefp 1.15 V, vrefn 0.35 V and vcmx 0.85 V through 50 ohm, "
+              "and 10 uA into ibias from a PMOS source on vdd. p1 and p2 are non-overlapping at 50 MHz, each 9.5 ns high "
+              "at its 50 % points, with 0.5 ns gaps and 100 ps edges. Each gap that is wider than 0.5 ns shortens the "
+              "charge margin by as much as it widens. The late_decision row is taken at a 0.4 ns gap from the fall of "
+              "p1 to the rise of p2."]
 
     for entry in sheet["configs"]:
         lines += ["", f"## Rows of {entry['config']['path']}", "",

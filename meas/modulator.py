@@ -1,16 +1,10 @@
 """Input estimate of the whole modulator from reset, and the second integrator's memory check.
 
 The agreement bench reads its transistor runs with record_transfers, estimate and second_integrator_error.
-Run as a post, as make crossings runs it after bench/modulator.sp: reads modulator.raw in $SIGNOFF_DIR.
 """
-
-import os
-import sys
-from pathlib import Path
 
 import numpy as np
 
-from rawfile import transient
 from transfers import (A1, A2, B2, NODE_RATIO, ChargeLine, MeasureError, bits, check_phases, check_quiet, crossings, held,
                        openings, rest, sample, units, windows)
 
@@ -69,18 +63,3 @@ def second_integrator_error(opened1, u1, d, opened2, u2):
         raise MeasureError(f"only {len(steps)} second-integrator steps to check")
     deviation = steps - expected
     return float(np.max(np.abs(deviation - np.mean(deviation))))
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd, xin = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_XIN"])
-    found = record_transfers(transient(folder / "modulator.raw"), vdd)
-    value = estimate(found["u1"], found["d"], found["u1_start"])
-    print(f"estimate = {value:.6f}")
-    print(f"dc_error = {abs(value - xin):.6f}")
-    print(f"int2_step_error = {second_integrator_error(found['opened1'], found['sampled'], found['d'], found['opened2'], found['u2']):.6f}")
-    print(f"transfers = {len(found['u1'])}")
-
-
-if __name__ == "__main__":
-    sys.exit(main())

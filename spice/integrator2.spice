@@ -2,9 +2,18 @@
 
 .subckt integrator2 u1 s1p s1pb s1z vrefp vrefn vcmx vmid d p1 p2 rst ib_zcd ib_isrc u2 ovf vdd vss
 xsampler u1 vmid vrefp vrefn vcmx vx d p1 p2 s1p s1pb s1z sp spb sz szb vdd vss sampler2
-xzcd vx vcmx zen zen ib_zcd sz szb vdd vss zcd
+xzcd vx vtrip zen zen ib_zcd sz szb vdd vss zcd
 xsource u2 vx vcmx e sp sz ib_isrc vdd vss isrc
 xcontrol p1 sz rst u2 vx vcmx vmid sp spb e zen ovf vdd vss int_ctrl
+
+* TRIP REFERENCE
+* The detector compares Vx with vtrip, a quarter of the way from vcmx down to vmid, so it flips early and
+* takes up most of the overshoot of the stop delay. Four equal poly units hold that 25 mV at every corner,
+* and the detector's input pair adds about 10 mV. The 5.5 uA runs from one bench reference into the other.
+xrt1 vcmx vtrip vss sky130_fd_pr__res_high_po_0p35 L=3 mult=1 m=1
+xrt2 vtrip rt2 vss sky130_fd_pr__res_high_po_0p35 L=3 mult=1 m=1
+xrt3 rt2 rt3 vss sky130_fd_pr__res_high_po_0p35 L=3 mult=1 m=1
+xrt4 rt3 vmid vss sky130_fd_pr__res_high_po_0p35 L=3 mult=1 m=1
 
 * FEEDBACK CAPACITOR
 * Cf2 = 500 fF as eight 62.5 fF units, the unit of Cs2 and Cd2

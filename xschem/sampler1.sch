@@ -79,12 +79,12 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l43 lab=top}
 C {lab_pin.sym} 1980 0 0 0 {name=l44 lab=spb}
 C {lab_pin.sym} 2020 30 0 0 {name=l45 lab=vx}
 C {lab_pin.sym} 2020 0 0 0 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=MNsz W=3 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=MNsz W=4 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 0 {name=l47 lab=top}
 C {lab_pin.sym} 2180 0 0 0 {name=l48 lab=sz}
 C {lab_pin.sym} 2220 30 0 0 {name=l49 lab=vx}
 C {lab_pin.sym} 2220 0 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MPsz W=1 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MPsz W=2 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l51 lab=top}
 C {lab_pin.sym} 2380 0 0 0 {name=l52 lab=szb}
 C {lab_pin.sym} 2420 30 0 0 {name=l53 lab=vx}
@@ -92,9 +92,10 @@ C {lab_pin.sym} 2420 0 0 0 {name=l54 lab=vdd}
 T {Two gates in parallel: the preset pulse holds Cs1 on Vx1
 until the detector is valid, and the detector alone opens it
 at the crossing, with no hd gate in the stop path.
-Vx1 spans 0.09 to 0.95 V. The PMOS halves are W = 1, since
-the PMOS turns off first and its channel charge lands on Vx1:
-at W = 4 the integrator offset was 20 mV, at W = 1 13 mV.} 1780 50 0 0 0.15 0.15 {}
+Vx1 spans 0.09 to 0.95 V. Cs1's current drops across the
+detector's half (MNsz 4, MPsz 2) when S opens, and that drop
+grows at low supply and heat, so it is kept wide. The preset
+half stays at W = 1: its PMOS turns off first onto Vx1.} 1780 50 0 0 0.15 0.15 {}
 
 T {SWITCH DRIVERS} -60 220 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 0 300 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}

@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 430 0 0 {name=l9 lab=outa}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 370 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MPi2 W=20 L=0.35 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=MPi2 W=17.2 L=0.35 nf=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 430 0 0 {name=l13 lab=outb}
 C {lab_pin.sym} 180 400 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 220 370 0 0 {name=l15 lab=tail}
@@ -50,10 +50,9 @@ C {lab_pin.sym} 220 400 0 0 {name=l16 lab=tail}
 T {lvt pair, so 0.85 V at the gates leaves headroom
 for the tail at 1.71 V. Wells on the tail kill
 the body effect.
-MPi2 (inn, vcmx) is 20 against 16, so the detector
-flips before Vx reaches vcmx. That takes up the
-overshoot of the stop delay, which the drawn
-integrator's detector wiring makes longer.} 180 450 0 0 0.15 0.15 {}
+MPi2 (inn) is 17.2 against 16. It adds about
+10 mV of early trip to the 25 mV of the trip
+reference that each integrator puts on inn.} 180 450 0 0 0.15 0.15 {}
 
 T {POSITIVE-FEEDBACK LOAD} -60 680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNd1 W=4 L=0.3 nf=1 model=nfet_01v8 spiceprefix=X}

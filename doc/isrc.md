@@ -45,7 +45,7 @@ The input p is new in this cut. It is int_ctrl's preset output (the node sp insi
 | MPz | pfet_01v8 8/0.15 (2 fingers) | kill switch on z |
 | MPe | pfet_01v8 4/0.15 | holds the output off until e rises |
 
-The first detector's MPi2 (vcmx side) is 20/0.35 against 16/0.35 for MPi1, so the detector flips before vx reaches vcmx. That takes up most of the overshoot of the stop delay, which the drawn integrator's detector wiring lengthens (notes zcd-early-trip and function-extracted-offset).
+The detector compares vx with a trip reference 25 mV below vcmx, set by four equal poly units from vcmx to vmid in each integrator, and its MPi2 (17.2/0.35 against 16/0.35 for MPi1) adds about 10 mV. It therefore flips before vx reaches vcmx, which takes up most of the overshoot of the stop delay (note crossing-hot-offset).
 
 ## Design of the approach
 

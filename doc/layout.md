@@ -16,14 +16,15 @@ From the top down the cell holds:
 
 vx is the top plate of both Cf1 units and reaches the rest of the cell by two metal4 spines down the gaps beside Cs1. The spines are joined under the array. Cf1b's spine lands straight on M4's gate, and Cf1a's collects the S switches and the vx reset switch on its way down to a short metal3 trunk under the detector pair. Cs1's top plate comes down a third spine to the S switches and the top-plate switch, and its bottom plate goes straight down under its dummy to the input and DAC switches. The sampler's switch drivers sit under their switches, so p1b, p1d, p1db, dp and dn need no more than a few microns. The detector's nand2 and inv4 sit over its second stage, which keeps cmp to 4 um, and above the S switch that sz drives.
 
-In the detector, outa stays on metal1 and outb on metal2 between the loads and the pair, and cmp and mir are kept apart by the ib line. In the charge source, cs and the tail are short metal1 joins down the middle of the row, ndb rises from M4b's drain bar to MN1b above it, and pg and nd run on metal3 over the mirror row.
+The trip reference, four high-resistance poly units of 3 um in series, lies in the free area left of the switch row. Its vcmx end joins the vcmx track of the switch row, its tap (vtrip) drops to MPi2's gates on metal4, and vmid reaches its far end from the u1 reset switch on metal5, which passes over the metal4 spines. In the detector, outa stays on metal1 and outb on metal2 between the loads and the pair, and cmp and mir are kept apart by the ib line. In the charge source, cs and the tail are short metal1 joins down the middle of the row, ndb rises from M4b's drain bar to MN1b above it, and pg and nd run on metal3 over the mirror row.
 
 ## Matching structures
 
 | Structure | Arrangement |
 |---|---|
 | Cs1, Cf1 | One array of 15 units of 11 um x 11 um. The middle row is Cf1a, Cs1, Cf1b (common centroid), and 12 dummies surround it with both plates on vss. Every unit has the same bottom-plate tab and top-plate contact bar. |
-| Detector pair | MPi1 (vx) and MPi2 (vcmx) as four islands A B B A, each two fingers round its own drain, in their own n-well on the tail. |
+| Detector pair | MPi1 (vx) and MPi2 (vtrip) as four islands A B B A, each two fingers round its own drain, in their own n-well on the tail. |
+| Trip reference | Four units of the same 0.35 um x 3 um poly resistor side by side at one pitch, so the tap sits at a quarter of the string whatever the sheet resistance. |
 | M4, M4b | One row of 66 fingers of 10 um on one source strip (cs). M4's two fingers share their drain in the middle of the row and M4b's 64 fingers lie 32 on either side. M4b's gate bar runs under the row, strapped in local interconnect. |
 
 ## Sizes drawn
