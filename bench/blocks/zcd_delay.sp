@@ -4,12 +4,12 @@ zcd delay, trip point, recovery, en gating and kick
 * the first detector's own: z drives the sampler1 S switch, the charge source's kill
 * switch, int_ctrl's and4 and flop and the sampler2 S1 driver, zb the S switch's PMOS
 .subckt zload z zb vdd vss vcm
-Xsn vcm z vcm vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1
+Xsn vcm z vcm vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1
 Xkill vdd z vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2
 Xand vdd vdd z vdd vss vss vdd vdd and_out sky130_fd_sc_hd__and4_2
 Xflop z vdd vdd vss vss vdd vdd flop_q sky130_fd_sc_hd__dfrtn_1
 Xs1 z vss vss vdd vdd s1_out sky130_fd_sc_hd__inv_1
-Xsp vcm zb vcm vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1
+Xsp vcm zb vcm vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1
 Cwz z vss 8f
 Cwzb zb vss 6f
 .ends
