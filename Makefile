@@ -49,7 +49,7 @@ corners: netlists build/layout/integrator1.gds
 # configuration does not hold, which bench/crossings.toml adds to it, on the extracted integrator1 as in CI.
 # int1_step covers both integrators' blocks, bias and ctrl's clock and reset drivers; sleep covers the
 # power-down state; the agreement bench covers the latch, the rest of ctrl and the loop at the five inputs of
-# the function row. A corner's run fails when a bench fails or misses a row. `make -j2 crossings` runs two
+# the function row. A corner's run fails when a bench fails or misses a row. `make -j4 crossings` runs all four
 # corners at once. Results go to doc/crossings.md.
 CROSSINGS := ss_cold_low_rc ff_hot_low_supply ff_hot_low_supply_high_rc ss_hot_low_supply_high_rc
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep one line for each finding on the pinsig plan: the ten findings of the first review, the three cases of the second review, the failures found while the first transistor cut was simulated, the six findings read from that cut's records, the review of the reworked charge source and control, the review of the shorter preset and the stronger tail, and seven findings on the last landing and its runs. A case marked pending has its row or key in signoff/pending, which CI prints after every run. The benches named here are the decks in bench/, judged by ``signoff run signoff/pinsig.toml`` at tt, slow and fast unless a row names fewer corners.
+We keep one line for each finding on the pinsig plan: the ten findings of the first review, the three cases of the second review, the failures found while the first transistor cut was simulated, the six findings read from that cut's records, the review of the reworked charge source and control, the review of the shorter preset and the stronger tail, seven findings on the last landing and its runs, and two on the crossings and the conditions of use. A case marked pending has its row or key in signoff/pending, which CI prints after every run. The benches named here are the decks in bench/, judged by ``signoff run signoff/pinsig.toml`` at tt, slow and fast unless a row names fewer corners.
 
 First review
 ------------
@@ -372,3 +372,29 @@ Five findings on the run and the files that the last landing left (the CI time, 
      - minor
      - The tag follows the row's figure: agreement.estimate_error is the one model comparison, and the other figures of the bench are tagged extracted.
      - tests/test_datasheet.py: test_only_the_model_comparison_of_the_agreement_bench_is_a_model_row
+
+Crossings and conditions of use
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 24 16
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 45
+     - Function missed hot at low supply
+     - ff and ss, 1.71 V, 85 C, passives high: 0.072 and 0.058 FS
+     - serious
+     - Wider S switch; a 25 mV poly-ratio trip reference (note crossing-hot-offset)
+     - ``make crossings``
+   * - 46
+     - Bench levels and phases undocumented
+     - vmid at vcmx, or wider clock gaps, break rows that the benches meet
+     - minor
+     - README and datasheet give the references, ibias source and phases
+     - README, datasheet

@@ -146,7 +146,8 @@ The project needs:
 | `make sndr CORNER=tt` | runs the sndr bench at one corner (fit, then 2^16 cycles of the model) and draws the spectrum into build/sndr/CORNER/spectrum.png |
 | `make overload` | the overload run on transistors at slow and fast (doc/overload.md) |
 | `make overload-model` | fits the model at slow and fast and runs it on the overload run's input sequence |
-| `make crossings` | each block's shortest bench at the corner crossings outside CI (doc/crossings.md) |
+| `make crossings` | int1_step, sleep and the agreement bench on the extracted integrator1 at the corner crossings outside CI (bench/crossings.toml, doc/crossings.md); `make -j4 crossings` runs the four at once |
+| `make layout-png` | draws the GDS and renders doc/layout_integrator1.png with KLayout's Python module (KLAYOUT_PYTHON, by default $PYTHON_EXE) |
 | `make blocks` | the block decks of bench/blocks at typical, slow and fast, with their checks and CPU time (doc/blocks.md) |
 
 .ci/run installs what it needs and runs `make test` from a clean clone.

@@ -4,7 +4,7 @@ Each deck in bench/blocks drives one block of the schematic netlists from bench 
 
 A run fails when ngspice fails, when one of its measures fails or prints an empty figure, or when the deck's failures figure is not 0. Four decks count failed checks in failures: ctrl_sequence checks the whole control sequence, ctrl_drivers checks the cut-down control of the first-integrator benches against the whole one, latch_decide checks its decisions and isrc_static checks its sleep current. In isrc_charge and zcd_delay every figure must be measured, and the numbers are recorded without limits.
 
-The corners are those of the sign-off configuration: tt (27 C, 1.8 V), slow (ss, -40 C, 1.71 V, passives high) and fast (ff, 85 C, 1.89 V, passives low). Every figure below but those of ctrl_drivers is from `make blocks` on commit 26bbeab, on the schematic with junction areas, and all fifteen runs passed. The ctrl_drivers deck came later; its figures are from its three runs through bench/run_corner.py, as `make blocks` runs them, on the deck and netlists of commit 713e7f6, and all three passed.
+The corners are those of the sign-off configuration: tt (27 C, 1.8 V), slow (ss, -40 C, 1.71 V, passives high) and fast (ff, 85 C, 1.89 V, passives low). Every figure below but those of ctrl_drivers and zcd_delay is from `make blocks` on commit 26bbeab, on the schematic with junction areas, and all fifteen runs passed. The ctrl_drivers deck came later; its figures are from its three runs through bench/run_corner.py, as `make blocks` runs them, on the deck and netlists of commit 713e7f6, and all three passed.
 
 ## isrc_static
 
@@ -49,16 +49,16 @@ Six detectors run side by side, each with a 10 uA bias sink, a 300 fF input node
 
 | Figure | Meaning | tt | slow | fast |
 |---|---|---|---|---|
-| delay_ns | input through vcmx to z at its midpoint, ramp of 35 mV/ns (ns) | -0.34 | 0.39 | -0.57 |
-| delay90_ns | the same at 90 mV/ns (ns) | 0.17 | 0.57 | 0.04 |
-| offset_mv | trip point against vcmx, ramp of 1 mV/ns upwards (mV) | -36.0 | -17.2 | -39.5 |
-| hysteresis_mv | upward trip less the downward trip (mV) | 3.6 | 10.2 | 2.0 |
-| recovery_ns | input stepped from 0.95 V to 0.09 V, from its fall through vcmx to z rising (ns) | 0.33 | 0.37 | 0.30 |
-| en_off_ns, en_on_ns | en to z, falling and rising (ns) | 0.16, 0.17 | 0.21, 0.22 | 0.14, 0.14 |
-| kick_mv | step of vx off its ramp when the detector flips, vx driven through 500 fF (mV) | 0.67 | 0.42 | 0.18 |
-| iq_ua | supply current of one detector, larger of the two output states (uA) | 552 | 518 | 556 |
+| delay_ns | input through inn to z at its midpoint, ramp of 35 mV/ns (ns) | 0.41 | 0.80 | 0.39 |
+| delay90_ns | the same at 90 mV/ns (ns) | 0.46 | 0.74 | 0.42 |
+| offset_mv | trip point against inn, ramp of 1 mV/ns upwards (mV) | -10.2 | -3.1 | -6.3 |
+| hysteresis_mv | upward trip less the downward trip (mV) | 3.6 | 10.4 | 2.0 |
+| recovery_ns | input stepped from 0.95 V to 0.09 V, from its fall through inn to z rising (ns) | 0.32 | 0.38 | 0.28 |
+| en_off_ns, en_on_ns | en to z, falling and rising (ns) | 0.16, 0.18 | 0.22, 0.23 | 0.14, 0.15 |
+| kick_mv | step of vx off its ramp when the detector flips, vx driven through 500 fF (mV) | 0.66 | 0.38 | 0.11 |
+| iq_ua | supply current of one detector, larger of the two output states (uA) | 554 | 518 | 560 |
 
-The negative delays are the designed early trip of the first detector (note zcd-early-trip). On the slow static ramp it trips 17 to 40 mV below vcmx, and the delay takes most of that back at the slopes of a transfer.
+The deck holds inn at 0.85 V, so it shows the detector alone. In each integrator inn sits on the 25 mV trip reference, and the input pair's own imbalance (MPi2 17.2 against 16) adds the 3 to 10 mV of offset_mv (note crossing-hot-offset). The figures of this section are from the deck's three runs through bench/run_corner.py, as `make blocks` runs them, on the deck and netlists of commit a328ddd, and all three passed.
 
 ## latch_decide
 
