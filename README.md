@@ -35,28 +35,28 @@ The first integrator is drawn (doc/layout.md), and signoff/pinsig.toml simulates
 
 | Row | Bench, figure | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_typ | agreement, dc_error (FS), worst of five inputs | at most 0.05 | 0.009 to 0.023 |  |  | extracted integrator1 | met |
-| function | agreement, dc_error (FS), worst of five inputs | at most 0.05 | 0.009 to 0.023 | 0.016 to 0.023 | 0.003 to 0.016 | extracted integrator1 | met |
-| active_power | agreement, power_mw (mW), worst of five inputs | at most 2 | 1.70 to 1.76 |  |  | extracted integrator1 | met |
+| function_typ | agreement, dc_error (FS), worst of five inputs | at most 0.05 | 0.0003 to 0.017 |  |  | extracted integrator1 | met |
+| function | agreement, dc_error (FS), worst of five inputs | at most 0.05 | 0.0003 to 0.017 | 0.010 to 0.024 | 0.027 to 0.041 | extracted integrator1 | met |
+| active_power | agreement, power_mw (mW), worst of five inputs | at most 2 | 1.71 to 1.77 |  |  | extracted integrator1 | met |
 | sleep_current | sleep, idd_ua (uA) | at most 2 | 0.0178 | 0.00945 | 0.70 | extracted integrator1 | met |
-| charge_margin | int1_step, charge_margin_ns (ns) | at least 1.5 | 4.59 | 2.16 | 5.39 | extracted integrator1 | met |
-| charge_margin_mismatch | int1_step, 10 fixed seeds (ns) | at least 1.5 |  | 1.65 to 2.75 |  | extracted integrator1 | met |
-| linearity | int1_linearity, inl_pct (%FS) | at most 0.1 | 0.61 | 1.04 | 0.97 | extracted integrator1 | pending |
-| offset | int1_linearity, offset_mv (mV) | reported | -5.9 | -10.5 | -1.7 | extracted integrator1 | stretch, reported |
-| wakeup | wakeup, step_error_pct (%) | at most 1 | 0.97 | 1.51 | 0.78 | extracted integrator1 | pending |
-| sndr | sndr, sndr_db (dB), -6 dBFS, 500 kHz | at least 60 | 61.64 | 58.32 | 59.32 | model fitted to extracted integrator1 | pending |
-| sndr_stretch | sndr, sndr_db (dB) | at least 66 | 61.64 | 58.32 | 59.32 | model | stretch, reported |
-| agreement | agreement, estimate_error (FS), worst of five inputs | at most 0.02 | 0.0033 to 0.0057 | 0.0012 to 0.0087 | 0.0094 to 0.0129 | model against extracted integrator1 | met |
-| int2_memory (own row) | agreement, int2_step_error (FS), worst of five inputs | at most 0.05 | 0.0033 to 0.0041 | 0.0024 to 0.0027 | 0.0043 to 0.0052 | extracted integrator1 | met |
-| late_decision (own row) | late_decision, late_step_error (FS) | at most 0.02 |  | 0.0077 |  | extracted integrator1 | met |
-| loop_a1, loop_a2, loop_b2 (own rows) | sndr, fitted a1, a2 and b2 | within 10% of 1/2, 1/4 and 1/8 | 0.5030, 0.2487, 0.1256 | 0.5016, 0.2344, 0.1237 | 0.5036, 0.2594, 0.1264 | model fitted to extracted integrator1 | met |
-| charge_margin, integrator1 configuration | int1_step, charge_margin_ns (ns), every kit cell extracted too | at least 1.5 | 4.54 | 2.09 | 5.36 | extracted integrator1 | met |
+| charge_margin | int1_step, charge_margin_ns (ns) | at least 1.5 | 4.50 | 2.37 | 5.24 | extracted integrator1 | met |
+| charge_margin_mismatch | int1_step, 10 fixed seeds (ns) | at least 1.5 |  | 2.03 to 2.66 |  | extracted integrator1 | met |
+| linearity | int1_linearity, inl_pct (%FS) | at most 0.1 | 0.91 | 1.43 | 0.93 | extracted integrator1 | pending |
+| offset | int1_linearity, offset_mv (mV) | reported | 5.0 | -7.8 | 15.7 | extracted integrator1 | stretch, reported |
+| wakeup | wakeup, step_error_pct (%) | at most 1 | 1.01 | 1.96 | 0.66 | extracted integrator1 | pending |
+| sndr | sndr, sndr_db (dB), -6 dBFS, 500 kHz | at least 60 | 60.38 | 58.81 | 58.61 | model fitted to extracted integrator1 | pending |
+| sndr_stretch | sndr, sndr_db (dB) | at least 66 | 60.38 | 58.81 | 58.61 | model | stretch, reported |
+| agreement | agreement, estimate_error (FS), worst of five inputs | at most 0.02 | 0.0033 to 0.0050 | 0.0006 to 0.0077 | 0.0104 to 0.0152 | model against extracted integrator1 | met |
+| int2_memory (own row) | agreement, int2_step_error (FS), worst of five inputs | at most 0.05 | 0.0032 to 0.0036 | 0.0022 to 0.0033 | 0.0041 to 0.0044 | extracted integrator1 | met |
+| late_decision (own row) | late_decision, late_step_error (FS) | at most 0.02 |  | 0.0108 |  | extracted integrator1 | met |
+| loop_a1, loop_a2, loop_b2 (own rows) | sndr, fitted a1, a2 and b2 | within 10% of 1/2, 1/4 and 1/8 | 0.5029, 0.2491, 0.1255 | 0.5019, 0.2302, 0.1237 | 0.5034, 0.2578, 0.1256 | model fitted to extracted integrator1 | met |
+| charge_margin, integrator1 configuration | int1_step, charge_margin_ns (ns), every kit cell extracted too | at least 1.5 | 4.45 | 2.31 | 5.20 | extracted integrator1 | met |
 | decimator_bench, decimator_coverage, decimator_reset | decimator: failures, words_checked, unknown_outputs | 0, at least 100, 0 | 0, 321, 0 | | | RTL in Icarus | met |
 | decimator_route and the four slack rows | decimator_flow: drc_violations, setup and hold slack (ns) at the slow and fast libraries, 5% derate | 0, at least 0 | 0 violations, setup 5.582 and 13.627, hold 0.750 and 0.248 | | | routed decimator | met |
 
-All figures are from the clean-clone runs of .ci/run on commits 51cf5b6 and fa0554b, which gave the same figures; doc/datasheet.md is from the later one. Each run (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml) ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The function, active_power and int2_memory rows now read the agreement bench's five transistor runs of 200 cycles from reset, where they read the modulator bench's shorter runs of 88 cycles before. Input by input, on the same circuit, they moved by at most 0.0009 FS (function), 0.002 mW (active_power) and 0.0008 FS (int2_memory) against the clean-clone run of commit 149cb37. The charge_margin row of the integrator1 configuration (kind analog) also simulates the kit's hd cells inside integrator1 from their extracted layouts, which is why it differs a little from the charge_margin row of pinsig. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The decimator's flow judges the slow and fast Liberty corners of the hd library itself. The crossings outside CI are in doc/crossings.md and the overload run, on transistors and in the model, in doc/overload.md.
+All figures are from the clean-clone run of .ci/run on commit 1bc5da1, and doc/datasheet.md is from the same run. It (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml) ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The reasons of the open rows that doc/datasheet.md prints are those that signoff/pending held at that run, and signoff/pending now gives this run's figures. The first integrator now compares Vx1 with a 25 mV trip reference and has a wider S switch, which holds the function row at the crossings of 1.71 V, 85 C and high passives (note crossing-hot-offset). Against the clean-clone run of commit fa0554b, before that change, the function row went from 0.003 to 0.016 FS to 0.027 to 0.041 FS at fast and the charge margin at slow from 2.16 to 2.37 ns (ten seeds 1.65 to 2.75 ns before). The open rows moved: linearity from 0.61, 1.04 and 0.97 %FS to 0.91, 1.43 and 0.93 %FS at tt, slow and fast, wakeup from 0.97, 1.51 and 0.78 % to 1.01, 1.96 and 0.66 %, so it now also misses at tt by 0.01 %, and the model SNDR from 61.64, 58.32 and 59.32 dB to 60.38, 58.81 and 58.61 dB. The charge_margin row of the integrator1 configuration (kind analog) also simulates the kit's hd cells inside integrator1 from their extracted layouts, which is why it differs a little from the charge_margin row of pinsig. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The decimator's flow judges the slow and fast Liberty corners of the hd library itself. The crossings outside CI are in doc/crossings.md and the overload run, on transistors and in the model, in doc/overload.md.
 
-The sndr row is pending. The model fitted at slow and fast misses 60 dB by 1.7 and 0.7 dB, through the first integrator's crossing-error and input-sampling terms, which are the error that the linearity row also misses (note model-sndr-corners). Cd2 drawn as half a unit takes the model at tt from 61.6 to 57.35 dB, but signoff cannot judge that fault on the sndr row while the row fails at two corners without it, so it stands in signoff/pending. The same patch is also a fault on the loop_b2 row, which holds the fitted b2 within 10% of Cd2/Cf2 = 1/8, and there it is caught at every corner (b2 from 0.0627 to 0.0638).
+The sndr row is pending. The model fitted at slow and fast misses 60 dB by 1.2 and 1.4 dB, through the first integrator's crossing-error and input-sampling terms, which are the error that the linearity row also misses (note model-sndr-corners). Cd2 drawn as half a unit took the model at tt from 61.6 to 57.35 dB (note model-sndr-corners), but signoff cannot judge that fault on the sndr row while the row fails at two corners without it, so it stands in signoff/pending. The same patch is also a fault on the loop_b2 row, which holds the fitted b2 within 10% of Cd2/Cf2 = 1/8, and there it is caught at every corner (b2 from 0.0622 to 0.0647).
 
 The benches are the decks in bench/ (int1_step, int1_linearity, wakeup, sleep, late_decision) and the commands bench/sndr.py, bench/agreement.py, bench/decimator.sh and flow/decimator_flow.sh. The agreement command runs the deck bench/agreement.sp at the five inputs and the fit beside them (bench/model_steps.sp). Each deck feeds clocks, input and references through 50 ohm with 100 ps edges, uses the bias block and loads each block with its next stage.
 
@@ -71,7 +71,7 @@ No block has a feedback amplifier or a self-biased loop, so no stability or star
 
 ## CPU time
 
-CI should take under 30 minutes on 8 cores and under 200 CPU-minutes (12,000 CPU-seconds) in all, which is what a machine with two cores needs to finish within CI's 120 minutes. It takes neither yet. The last clean-clone run of .ci/run, on commit fa0554b (empty HOME, 8 cores, nothing else running, `/usr/bin/time -v bash .ci/run`), took 49 minutes 19 seconds and 19,719 CPU-seconds (user 19,637 s, system 82 s), 329 CPU-minutes; a machine with two cores would need about two hours and three quarters. The run before it, of the same benches on commit 51cf5b6, took 54 minutes 4 seconds and 21,450 CPU-seconds, so two runs of the same benches differ by about 8 %. A third run of the same benches, on commit b1aac72 beside a copy of the locked limits, took 43 minutes 28 seconds and 17,520 CPU-seconds and ended as the others did, with the lock check passed; the tables below are from the run of fa0554b.
+CI should take under 30 minutes on 8 cores and under 200 CPU-minutes (12,000 CPU-seconds) in all, which is what a machine with two cores needs to finish within CI's 120 minutes. It takes neither yet. The last clean-clone run of .ci/run, on commit 1bc5da1 (empty HOME, 8 cores, nothing else running, `/usr/bin/time -v bash .ci/run`), took 61 minutes 20 seconds and 24,481 CPU-seconds (user 24,396 s, system 85 s), 408 CPU-minutes. Its transistor runs of the agreement bench took 913 to 1,001 CPU-seconds each, against 626 to 827 s in the run of commit fa0554b. That is not the new circuit: its agreement deck at ff, 1.71 V, 85 C with the passives high took 157 CPU-seconds for 1 us, and the deck of commit f52e1f5 163 s, run side by side on this machine. The runs of the same benches before scattered by up to 20 %, and this one lies 25 % above the slowest of them.
 
 | Clean-clone run | Wall time on 8 cores | CPU-seconds | CPU-minutes |
 |---|---|---|---|
@@ -80,29 +80,30 @@ CI should take under 30 minutes on 8 cores and under 200 CPU-minutes (12,000 CPU
 | commit 51cf5b6, the same with a third of the cores per corner | 54:04 | 21,450 | 357 |
 | commit fa0554b, the same benches | 49:19 | 19,719 | 329 |
 | commit b1aac72, the same benches, beside a copy of the locked limits with CI=true | 43:28 | 17,520 | 292 |
+| commit 1bc5da1, the trip reference and wider S switch of note crossing-hot-offset, beside a copy of the locked limits with CI=true | 61:20 | 24,481 | 408 |
 
 Between the first two, the modulator bench left (fifteen whole-modulator runs of 88 cycles), the agreement bench fits once per corner instead of once per input (twelve fits fewer), and the first-integrator benches load INT1 with ctrl's drivers alone (note int1-bench-cost). In the second run the three corners of the agreement bench ran eighteen ngspice processes beside the deck benches, about 23 on 8 cores, which raised the CPU time of every transistor run to 956 to 985 s and timed out two wakeup runs; with a third of the cores each, the later runs have every figure (review finding 43, note ci-time-agreement).
 
 ### Where the time goes, and the budget
 
-CPU time of the last run (commit fa0554b) by part. The agreement and sndr benches print the CPU time of each of their ngspice processes (cpu_s and fit_cpu_s). signoff runs the deck benches itself and records no CPU time, so their figures are the CPU time per run measured in note int1-bench-cost, and about 30 s a run for sleep (32 to 47 s of wall time in the fault phase of this run, its least loaded part). The rest is the measured total less every line above it. The targets add up to the goal with the rest where it is and the fits at their cost off a loaded machine, so the target of the floor shows what the goal takes.
+CPU time of the last run (commit 1bc5da1) by part. The agreement and sndr benches print the CPU time of each of their ngspice processes (cpu_s and fit_cpu_s). signoff runs the deck benches itself and records no CPU time, so their figures are the CPU time per run measured in note int1-bench-cost, and about 30 s a run for sleep (32 to 47 s of wall time in the fault phase of the run of commit fa0554b, its least loaded part). The rest is the measured total less every line above it. The targets add up to the goal with the rest where it is and the fits at their cost off a loaded machine, so the target of the floor shows what the goal takes.
 
 | Part | Runs in CI | Last run (CPU-s) | Target (CPU-s) | What the target needs |
 |---|---|---|---|---|
-| Floor: the agreement bench's transistor runs, 210 cycles each (4.2 us) | 15 | 11,246 (626 to 827 a run, 3.6 s a cycle) | 5,570 (1.8 s a cycle) | A cheaper transistor cycle. The options tried on the deck moved a figure past its allowance or turned runs near full scale into overloads; the control block with fewer flip-flops took 15 % less in one run (note ci-time-agreement). The specification fixes the record. |
-| Fits in the agreement and sndr benches | 6 | 1,912 (298 to 335 a fit) | 1,800 | The same record and options. In the lighter fault phase of this run the fits of the sndr reruns (the same deck, Cd2 patched) took 257 to 284 s. |
-| Fits of the two Cd2 faults, reruns of the sndr bench | 6 | 1,621 | 800 | One entry for the patch, once the sndr row can judge it. |
+| Floor: the agreement bench's transistor runs, 210 cycles each (4.2 us) | 15 | 14,346 (913 to 1,001 a run, 4.6 s a cycle) | 5,570 (1.8 s a cycle) | A cheaper transistor cycle. The options tried on the deck moved a figure past its allowance or turned runs near full scale into overloads; the control block with fewer flip-flops took 15 % less in one run (note ci-time-agreement). The specification fixes the record. |
+| Fits in the agreement and sndr benches | 6 | 2,300 (370 to 400 a fit) | 1,800 | The same record and options. In the lighter fault phase of the run of commit fa0554b the fits of the sndr reruns (the same deck, Cd2 patched) took 257 to 284 s. |
+| Fits of the two Cd2 faults, reruns of the sndr bench | 6 | 1,972 | 800 | One entry for the patch, once the sndr row can judge it. |
 | int1_linearity | 3 | about 1,440 | 1,050 | 350 s a run; no lever tried so far stays within the allowances (note int1-bench-cost). |
 | wakeup | 3 | about 1,470 | 750 | 250 s a run, as above. |
 | int1_step, in both configurations | 16 | about 450 | 450 | |
 | late_decision | 1 | about 120 | 120 | |
 | sleep, and the sleep fault's reruns | 6 | about 180 | 180 | |
-| The rest: Python readers, the model in Icarus, the decimator and its flow, build, layout and the integrator1 checks, pytest, signoff | | 1,280 | 1,280 | |
-| Total | | 19,719 (329 minutes) | 12,000 (200 minutes) | |
+| The rest: Python readers, the model in Icarus, the decimator and its flow, build, layout and the integrator1 checks, pytest, signoff | | 2,203 | 1,280 | |
+| Total | | 24,481 (408 minutes) | 12,000 (200 minutes) | |
 
-At 240 CPU-minutes, with the other targets as in the table, the floor could take 7,970 s, 2.5 s a cycle. Wall time follows the CPU time: the last run kept 6.7 of the 8 cores busy on average, so 200 CPU-minutes would be about 30 minutes.
+At 240 CPU-minutes, with the other targets as in the table, the floor could take 7,970 s, 2.5 s a cycle. Wall time follows the CPU time: the last run kept 6.65 of the 8 cores busy on average, so 200 CPU-minutes would be about 30 minutes.
 
-Wall time of each bench in the run folders of the last run (from the first file that signoff wrote to the last), with up to 14 ngspice processes on the 8 cores at a time:
+Wall time of each bench in the run folders of the run of commit fa0554b (from the first file that signoff wrote to the last), with up to 14 ngspice processes on the 8 cores at a time:
 
 | Bench | Runs in CI | Wall per run (s) | Options |
 |---|---|---|---|
@@ -116,7 +117,7 @@ Wall time of each bench in the run folders of the last run (from the first file 
 | decimator | 1 | 1 | Icarus |
 | decimator_flow | 1 | 364 | ORFS on two threads, then STA at each corner |
 
-The faults check took 549 s more: it reruns the sleep bench and the sndr bench at each corner with their patches, and the decimator bench once. The accuracy of each bench is shown in the note bench-accuracy.
+In that run the faults check took 549 s more (659 s in the run of commit 1bc5da1): it reruns the sleep bench and the sndr bench at each corner with their patches, and the decimator bench once. The accuracy of each bench is shown in the note bench-accuracy.
 
 ## Tools
 

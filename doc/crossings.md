@@ -1,32 +1,41 @@
 # Crossings
 
-The sign-off configuration holds the typical, slow (ss, 1.71 V, -40 C, passives high) and fast (ff, 1.89 V, 85 C, passives low) corners. The specification's ranges also allow the crossings below, which are run once outside CI by `make crossings`:
+The sign-off configuration holds the typical, slow (ss, 1.71 V, -40 C, passives high) and fast (ff, 1.89 V, 85 C, passives low) corners. The specification's ranges also allow the crossings below. bench/crossings.toml adds them as corners to signoff/pinsig.toml, and `make crossings` runs three benches at each through `signoff sim`, with the same cells, extracted integrator1, benches and rows as CI:
 
 | Name | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
-| slow | ss | 1.71 V | -40 C | high |
 | ss_cold_low_rc | ss | 1.71 V | -40 C | low |
 | ff_hot_low_supply | ff | 1.71 V | 85 C | low |
 | ff_hot_low_supply_high_rc | ff | 1.71 V | 85 C | high |
+| ss_hot_low_supply_high_rc | ss | 1.71 V | 85 C | high |
 
-signoff sim only takes corners from the configuration, so bench/run_corner.py builds each deck itself. It includes the same model files of the kit's combined library that signoff includes for a corner (the fet parameters of the process, the resistor and capacitor parameters and rescap files of the chosen extreme, and the process's corner files), the hd cell library and the schematic netlists of build/xschem, then the bench deck with its includes made absolute. It runs ngspice with one thread and, for the modulator, meas/modulator.py on the record.
-
-Each block's shortest bench:
-- int1_step covers sampler1, zcd, isrc, int_ctrl, bias and the clock and reset drivers of ctrl, with the second integrator (sampler2, its zcd, isrc and int_ctrl) as the load. Its row is charge_margin (at least 1.5 ns).
+The benches cover every block:
+- int1_step covers sampler1, zcd, isrc, int_ctrl, the trip reference, bias and the clock and reset drivers of ctrl, with the second integrator as the load. Its rows are charge_margin and, over ten fixed seeds, charge_margin_mismatch (at least 1.5 ns).
 - sleep covers the power-down state of every block. Its row is sleep_current (at most 2 uA).
-- modulator at an input of 0 covers the latch, the synchroniser, wake-up and overload flip-flops of ctrl, and the loop. Its rows are function (dc_error at most 0.05) and int2_memory (at most 0.05).
+- The agreement bench runs the whole modulator for 200 cycles from reset at -0.8, -0.4, 0, 0.4 and 0.8, which covers the latch, the synchroniser, wake-up and overload flip-flops of ctrl and the loop, and fits and runs the model beside it. Its rows are function (at most 0.05 FS), active_power (at most 2 mW, a typical-corner row, printed here too), int2_memory (at most 0.05 FS) and agreement (at most 0.02 FS).
+
+A corner fails when a bench fails or misses a row.
 
 ## Results
 
-Run by the loop of `make crossings` on commit 94d1051 (the circuit of b6b0f19, with the wider sampler1 DAC switches, the NMOS mirror at L = 0.3 and 375 fF on u2), on the schematic with junction areas and estimated wire loads. The modulator runs its 80 cycles from reset at an input of 0.
+From `make -j4 crossings` on commit 7de7f73. All twelve bench runs passed, and every row was met at every crossing.
 
-| Crossing | int1_step charge_margin_ns | slope of u1 at the crossing, longest / shortest (mV/ns) | sleep idd_ua | modulator dc_error (FS) | modulator int2_step_error (FS) |
+| Crossing | charge_margin (ns) | ten seeds (ns) | u1 slope at the crossing, longest / shortest (mV/ns) | sleep_current (uA) | function, worst of five (FS) | int2_memory (FS) | agreement (FS) | power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_low_rc | 3.03 | 2.77 to 3.25 | 83 / 144 | 0.0094 | 0.017 (-0.8) | 0.0033 | 0.0035 | up to 1.30 |
+| ff_hot_low_supply | 4.56 | 4.28 to 4.69 | 148 / 184 | 0.64 | 0.008 (-0.8) | 0.0037 | 0.0106 | up to 1.67 |
+| ff_hot_low_supply_high_rc | 3.98 | 3.59 to 4.17 | 120 / 147 | 0.64 | 0.033 (+0.8) | 0.0028 | 0.0051 | up to 1.75 |
+| ss_hot_low_supply_high_rc | 2.61 | 2.20 to 2.80 | 91 / 119 | 0.023 | 0.034 (+0.8) | 0.0030 | 0.0028 | up to 1.56 |
+
+The transistor estimate against the input, input by input (FS):
+
+| Crossing | -0.8 | -0.4 | 0 | 0.4 | 0.8 |
 |---|---|---|---|---|---|
-| slow | 3.34 | 70 / 149 | 0.0093 | 0.027 | 0.0031 |
-| ss_cold_low_rc | 4.05 | 98 / 211 | 0.0093 | 0.010 | 0.0043 |
-| ff_hot_low_supply | 5.48 | 180 / 199 | 0.64 | 0.022 | 0.0029 |
-| ff_hot_low_supply_high_rc | 4.91 | 126 / 145 | 0.64 | 0.046 | 0.0025 |
+| ss_cold_low_rc | +0.0175 | +0.0137 | +0.0095 | +0.0043 | -0.0002 |
+| ff_hot_low_supply | +0.0078 | +0.0052 | +0.0014 | -0.0025 | -0.0060 |
+| ff_hot_low_supply_high_rc | -0.0208 | -0.0240 | -0.0270 | -0.0303 | -0.0333 |
+| ss_hot_low_supply_high_rc | -0.0199 | -0.0236 | -0.0268 | -0.0305 | -0.0337 |
 
-Every block meets its rows at these crossings: charge_margin (at least 1.5 ns), sleep_current (at most 2 uA), function (at most 0.05) and int2_memory (at most 0.05). The slow line repeats the configuration's slow corner and agrees with `signoff run` there (3.34 ns, 0.027 FS). The tightest case is the modulator at ff, 1.71 V, 85 C with the passives high, 0.004 FS inside the function row. Its record was not analysed further, so the cause of the larger error there is not known.
+The hot crossings at 1.71 V with the passives high are the tightest, 0.016 FS inside the function row. There the first integrator's stop error still leaves Cs1 a few millivolts short, and the estimate falls by 0.013 to 0.018 FS from -0.8 to +0.8 at every crossing. Before the trip reference and the wider S switch, the same crossings gave 0.067 to 0.072 FS and 0.053 to 0.058 FS (note crossing-hot-offset).
 
-These figures are from the schematic. The crossings were not rerun on the extracted integrator1.
+The agreement bench's transistor runs took 773 to 1,027 CPU-seconds each and its fits 395 to 437 s, with four corners at once on eight cores.

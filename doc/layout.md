@@ -47,24 +47,21 @@ The resized MPrp (W=40), MNrn (W=12), MN1 (4/0.3) and MN2 (8/0.3) are drawn on c
 
 ## Figures
 
-The sign-off figures are from `signoff run signoff/integrator1.toml` on commit 20d7cdd (the circuit of fdda136), where every kit cell in the bench is simulated from its own extracted layout. That run ended SIGNOFF PASS.
+The sign-off figures are from `signoff run signoff/integrator1.toml` in the clean-clone run of .ci/run on commit 1bc5da1, where every kit cell in the bench is simulated from its own extracted layout. That run ended SIGNOFF PASS.
 
 | Figure | Value |
 |---|---|
 | Area | 6,109.5 um2 |
-| Wiring | 810.5 fF |
+| Wiring | 823.3 fF |
 | DRC | no violation in the kit's KLayout deck or Magic's full rules |
-| LVS | match |
+| LVS | match, 198 devices and 19 ports |
 | Dropped-via fault | caught by LVS |
 
 | int1_step on the extracted integrator1 | tt | slow | fast |
 |---|---|---|---|
-| charge_margin_ns (at least 1.5) | 4.54 | 2.09 | 5.36 |
-| slope_long_mv_ns | 122 | 64 | 197 |
-| slope_short_mv_ns | 153 | 107 | 205 |
-| slope_ratio | 1.26 | 1.68 | 1.04 |
+| charge_margin_ns (at least 1.5) | 4.45 | 2.31 | 5.20 |
 
-The circuit was changed twice after it was first drawn, and the layout followed each time: a shorter preset and a stronger tail for the slow margin (note int1-layout-margin), then a lower output mirror gain and an earlier detector trip for the offset that the drawn detector added (note function-extracted-offset). The modulator, linearity and wakeup figures on the extracted integrator1 are in the README.
+The circuit was changed three times after it was first drawn, and the layout followed each time: a shorter preset and a stronger tail for the slow margin (note int1-layout-margin), a lower output mirror gain and an earlier detector trip for the offset that the drawn detector added (note function-extracted-offset), and the trip reference with a wider S switch for the hot crossings at low supply (note crossing-hot-offset). The trip reference and the wider switch fit inside the old outline, so the area did not change. The modulator, linearity and wakeup figures on the extracted integrator1 are in the README.
 
 ## Where the margin goes
 

@@ -36,3 +36,5 @@ All on the extracted integrator1. The first three were simulated by editing the 
 Attempt 4's figures come from `signoff sim` of the agreement bench in a scratch tree of commit 7de7f73's circuit. The recorded crossing figures are those of `make crossings` in doc/crossings.md, and the corner figures those of the README.
 
 The fast corner moved from 0.016 to 0.041 FS. The fix trades the large early trip, which tracked the faster overshoot at fast, for one that holds over temperature, so the remaining spread of the stop error is the overshoot's own, which follows the crossing slope.
+
+The clean-clone run of .ci/run on commit 1bc5da1 gives the function row 0.0003 to 0.017 FS at tt, 0.010 to 0.024 at slow and 0.027 to 0.041 at fast, and the charge margin 2.37 ns at slow with 2.03 to 2.66 ns over the ten seeds. The open rows moved: linearity from 0.61, 1.04 and 0.97 %FS to 0.91, 1.43 and 0.93 %FS at tt, slow and fast, wakeup from 0.97, 1.51 and 0.78 % to 1.01, 1.96 and 0.66 %, and the model SNDR from 61.64, 58.32 and 59.32 dB to 60.38, 58.81 and 58.61 dB (note int1-linearity-open).
