@@ -207,16 +207,15 @@ proc mos {name type x y w l nf {flip 0} {pickup left}} {
 # POLY RESISTOR
 # A sky130_fd_pr__res_high_po_0p35 unit lying along x, centred on (x, y): the same shapes as the kit's
 # generator draws for l = 3 (a 2.84 um body between two 2.16 um contact heads), each head with its
-# local-interconnect-to-metal1 via. The heads are pins name.a (left) and name.b (right).
-proc polyres {name x y} {
+# local-interconnect-to-metal1 via. The heads' metal1 centres lie 2.5 um either side of x.
+proc polyres {x y} {
     rect ppolyres [expr {$x - 1.42}] [expr {$y - 0.175}] [expr {$x + 1.42}] [expr {$y + 0.175}]
-    foreach {side sign} {a -1 b 1} {
+    foreach sign {-1 1} {
         set inner [expr {$x + $sign * 1.42}]
         set outer [expr {$x + $sign * 3.58}]
         rect xpolycontact $inner [expr {$y - 0.175}] $outer [expr {$y + 0.175}]
         rect m1 [expr {$x + $sign * 1.445}] [expr {$y - 0.125}] [expr {$x + $sign * 3.55}] [expr {$y + 0.125}]
         rect viali [expr {$x + $sign * 1.505}] [expr {$y - 0.095}] [expr {$x + $sign * 3.49}] [expr {$y + 0.095}]
-        set ::device($name.$side) [list [expr {$x + $sign * 2.5}] $y]
     }
 }
 

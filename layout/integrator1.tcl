@@ -485,9 +485,8 @@ stack $x $y 4
 # Four poly units in series from vcmx down to vmid, in the free area left of the switch row. MPi2 takes the
 # tap one unit down (vtrip) on a metal4 drop; vmid comes from the u1 reset switch on metal5, above the
 # metal4 spines.
-set tripx 6.5
-foreach {index y} {1 -4.0 2 -4.83 3 -5.66 4 -6.49} {
-    polyres RT$index $tripx $y
+foreach y {-4.0 -4.83 -5.66 -6.49} {
+    polyres 6.5 $y
 }
 rect m1 3.14 -4.0 3.46 -4.83
 rect m1 8.84 -4.83 9.16 -5.66
