@@ -58,12 +58,12 @@ All figures are from the clean-clone run of .ci/run on commit 1bc5da1, and doc/d
 
 The sndr row is pending. The model fitted at slow and fast misses 60 dB by 1.2 and 1.4 dB, through the first integrator's crossing-error and input-sampling terms, which are the error that the linearity row also misses (note model-sndr-corners). Cd2 drawn as half a unit took the model at tt from 61.6 to 57.35 dB (note model-sndr-corners), but signoff cannot judge that fault on the sndr row while the row fails at two corners without it, so it stands in signoff/pending. The same patch is also a fault on the loop_b2 row, which holds the fitted b2 within 10% of Cd2/Cf2 = 1/8, and there it is caught at every corner (b2 from 0.0622 to 0.0647).
 
-The benches are the decks in bench/ (int1_step, int1_linearity, wakeup, sleep, late_decision) and the commands bench/sndr.py, bench/agreement.py, bench/decimator.sh and flow/decimator_flow.sh. The agreement command runs the deck bench/agreement.sp at the five inputs and the fit beside them (bench/model_steps.sp). Each deck feeds clocks, input and references through 50 ohm with 100 ps edges, uses the bias block and loads each block with its next stage.
+The benches are the decks in bench/ (int1_step, int1_linearity, wakeup, sleep, late_decision) and the commands bench/sndr.py, bench/agreement.py, bench/decimator.sh and flow/decimator_flow.sh. The agreement command runs the deck bench/agreement.sp at the five inputs and the fit beside them (bench/model_steps.sp). Each deck feeds clocks, input and references through 50 ohm with 100 ps edges, uses the bias block and loads each block with its next stage. Python in meas/ reads the raw files where a deck's meas lines can't do the job.
 
 Every row holds at these bench conditions (bench/sources.inc), which a user must reproduce:
 - vmid 0.75 V, vrefp 1.15 V, vrefn 0.35 V and vcmx 0.85 V, each from a low-impedance source (the benches use 50 ohm).
 - 10 uA fed into ibias from a PMOS source on vdd. The bias block sinks it.
-- p1 and p2 non-overlapping at 50 MHz, each 9.5 ns high at its 50 % points, with 0.5 ns gaps and 100 ps edges. The transfer starts when p2 rises and takes as long whatever the gaps, so each gap that is wider than 0.5 ns shortens the charge margin by as much as it widens. The late_decision row is taken at a 0.4 ns gap from the fall of p1 to the rise of p2. Python in meas/ reads the raw files where a deck's meas lines can't do the job.
+- p1 and p2 non-overlapping at 50 MHz, each 9.5 ns high at its 50 % points, with 0.5 ns gaps and 100 ps edges. The transfer starts when p2 rises and takes as long whatever the gaps, so each gap that is wider than 0.5 ns shortens the charge margin by as much as it widens. The late_decision row is taken at a 0.4 ns gap from the fall of p1 to the rise of p2.
 
 ## Stability and start-up
 
