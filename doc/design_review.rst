@@ -398,3 +398,9 @@ Crossings and conditions of use
      - minor
      - README and datasheet give the references, ibias source and phases
      - README, datasheet
+   * - 47
+     - Trip-reference current undocumented
+     - A sleep budget from sleep_current alone misses about 12 uA from vcmx into vmid
+     - minor
+     - README and datasheet give that current and that sleep_current counts vdd alone
+     - README, datasheet

@@ -428,7 +428,10 @@ def render(sheet):
               "and 10 uA into ibias from a PMOS source on vdd. p1 and p2 are non-overlapping at 50 MHz, each 9.5 ns high "
               "at its 50 % points, with 0.5 ns gaps and 100 ps edges. Each gap that is wider than 0.5 ns shortens the "
               "charge margin by as much as it widens. The late_decision row is taken at a 0.4 ns gap from the fall of "
-              "p1 to the rise of p2."]
+              "p1 to the rise of p2. The trip reference of each integrator, four poly units from vcmx to vmid, draws a "
+              "standing current at all times, asleep too, which the vcmx source delivers and the vmid source sinks: "
+              "6.3 uA an integrator at tt, 5.9 uA at slow and 7.0 uA at fast (an ngspice operating point of the four "
+              "units with each corner's models). The sleep_current row counts the vdd pin alone."]
 
     for entry in sheet["configs"]:
         lines += ["", f"## Rows of {entry['config']['path']}", "",

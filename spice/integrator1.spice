@@ -9,7 +9,7 @@ xcontrol p2 sz rst u1 vx vcmx vmid sp spb e zen ovf vdd vss int_ctrl
 * TRIP REFERENCE
 * The detector compares Vx with vtrip, a quarter of the way from vcmx down to vmid, so it flips early and
 * takes up most of the overshoot of the stop delay. Four equal poly units hold that 25 mV at every corner,
-* and the detector's input pair adds about 10 mV. The 5.5 uA runs from one bench reference into the other.
+* and the detector's input pair adds about 10 mV. About 6.3 uA at tt flows from vcmx into vmid at all times, asleep too.
 xrt1 vcmx vtrip vss sky130_fd_pr__res_high_po_0p35 L=3 mult=1 m=1
 xrt2 vtrip rt2 vss sky130_fd_pr__res_high_po_0p35 L=3 mult=1 m=1
 xrt3 rt2 rt3 vss sky130_fd_pr__res_high_po_0p35 L=3 mult=1 m=1

@@ -62,6 +62,7 @@ The benches are the decks in bench/ (int1_step, int1_linearity, wakeup, sleep, l
 
 Every row holds at these bench conditions (bench/sources.inc), which a user must reproduce:
 - vmid 0.75 V, vrefp 1.15 V, vrefn 0.35 V and vcmx 0.85 V, each from a low-impedance source (the benches use 50 ohm).
+- The trip reference of each integrator, four poly units from vcmx to vmid, draws a standing current at all times, asleep too: the vcmx source must deliver it and the vmid source sink it. At 0.85 V and 0.75 V it is 6.3 uA an integrator at tt, 5.9 uA at slow and 7.0 uA at fast, so 11.8 to 13.9 uA for the two (an ngspice operating point of the four units with each corner's models). The sleep_current row counts the vdd pin alone.
 - 10 uA fed into ibias from a PMOS source on vdd. The bias block sinks it.
 - p1 and p2 non-overlapping at 50 MHz, each 9.5 ns high at its 50 % points, with 0.5 ns gaps and 100 ps edges. The transfer starts when p2 rises and takes as long whatever the gaps, so each gap that is wider than 0.5 ns shortens the charge margin by as much as it widens. The late_decision row is taken at a 0.4 ns gap from the fall of p1 to the rise of p2.
 
