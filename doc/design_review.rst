@@ -404,3 +404,9 @@ Crossings and conditions of use
      - minor
      - README and datasheet give that current and that sleep_current counts vdd alone
      - README, datasheet
+   * - 48
+     - Wakeup misses at typical since finding 45
+     - 1.007 % at tt against 1 % with the trip reference and the S switch at MNsz 4, MPsz 2
+     - moderate
+     - None: three S switch sizes each lost the sndr row at tt or missed at tt (note wakeup-switch-size); listed in signoff/pending
+     - wakeup row

@@ -54,7 +54,7 @@ The first integrator is drawn (doc/layout.md), and signoff/pinsig.toml simulates
 | decimator_bench, decimator_coverage, decimator_reset | decimator: failures, words_checked, unknown_outputs | 0, at least 100, 0 | 0, 321, 0 | | | RTL in Icarus | met |
 | decimator_route and the four slack rows | decimator_flow: drc_violations, setup and hold slack (ns) at the slow and fast libraries, 5% derate | 0, at least 0 | 0 violations, setup 5.582 and 13.627, hold 0.750 and 0.248 | | | routed decimator | met |
 
-All figures are from the clean-clone run of .ci/run on commit 1bc5da1, and doc/datasheet.md is from the same run. It (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml) ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The reasons of the open rows that doc/datasheet.md prints are those that signoff/pending held at that run, and signoff/pending now gives this run's figures. The first integrator now compares Vx1 with a 25 mV trip reference and has a wider S switch, which holds the function row at the crossings of 1.71 V, 85 C and high passives (note crossing-hot-offset). Against the clean-clone run of commit fa0554b, before that change, the function row went from 0.003 to 0.016 FS to 0.027 to 0.041 FS at fast and the charge margin at slow from 2.16 to 2.37 ns (ten seeds 1.65 to 2.75 ns before). The open rows moved: linearity from 0.61, 1.04 and 0.97 %FS to 0.91, 1.43 and 0.93 %FS at tt, slow and fast, wakeup from 0.97, 1.51 and 0.78 % to 1.01, 1.96 and 0.66 %, so it now also misses at tt by 0.01 %, and the model SNDR from 61.64, 58.32 and 59.32 dB to 60.38, 58.81 and 58.61 dB. The charge_margin row of the integrator1 configuration (kind analog) also simulates the kit's hd cells inside integrator1 from their extracted layouts, which is why it differs a little from the charge_margin row of pinsig. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The decimator's flow judges the slow and fast Liberty corners of the hd library itself. The crossings outside CI are in doc/crossings.md and the overload run, on transistors and in the model, in doc/overload.md.
+All figures are from the clean-clone run of .ci/run on commit 1bc5da1, and doc/datasheet.md is from the same run. It (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml) ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The reasons of the open rows that doc/datasheet.md prints are those that signoff/pending held at that run, and signoff/pending now gives this run's figures. The first integrator now compares Vx1 with a 25 mV trip reference and has a wider S switch, which holds the function row at the crossings of 1.71 V, 85 C and high passives (note crossing-hot-offset). Against the clean-clone run of commit fa0554b, before that change, the function row went from 0.003 to 0.016 FS to 0.027 to 0.041 FS at fast and the charge margin at slow from 2.16 to 2.37 ns (ten seeds 1.65 to 2.75 ns before). The open rows moved: linearity from 0.61, 1.04 and 0.97 %FS to 0.91, 1.43 and 0.93 %FS at tt, slow and fast, wakeup from 0.97, 1.51 and 0.78 % to 1.01, 1.96 and 0.66 %, so it now also misses at tt by 0.01 % (three attempts on the S switch's sizes failed, note wakeup-switch-size), and the model SNDR from 61.64, 58.32 and 59.32 dB to 60.38, 58.81 and 58.61 dB. The charge_margin row of the integrator1 configuration (kind analog) also simulates the kit's hd cells inside integrator1 from their extracted layouts, which is why it differs a little from the charge_margin row of pinsig. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The decimator's flow judges the slow and fast Liberty corners of the hd library itself. The crossings outside CI are in doc/crossings.md and the overload run, on transistors and in the model, in doc/overload.md.
 
 The sndr row is pending. The model fitted at slow and fast misses 60 dB by 1.2 and 1.4 dB, through the first integrator's crossing-error and input-sampling terms, which are the error that the linearity row also misses (note model-sndr-corners). Cd2 drawn as half a unit took the model at tt from 61.6 to 57.35 dB (note model-sndr-corners), but signoff cannot judge that fault on the sndr row while the row fails at two corners without it, so it stands in signoff/pending. The same patch is also a fault on the loop_b2 row, which holds the fitted b2 within 10% of Cd2/Cf2 = 1/8, and there it is caught at every corner (b2 from 0.0622 to 0.0647).
 

@@ -35,3 +35,5 @@ The wakeup row shares the cause, and its figure moved with the same attempts:
 Its best figure at slow is 1.40 % with the fixed node ratio and 1.51 % with the calibrated one, against 1 %, and it stands in signoff/pending with the linearity row.
 
 The trip reference and the wider S switch that held the function row at the hot crossings (note crossing-hot-offset) moved both rows the wrong way. In the clean-clone run of .ci/run on commit 1bc5da1 linearity reads 0.91, 1.43 and 0.93 %FS and wakeup 1.01, 1.96 and 0.66 % at tt, slow and fast. The narrower S switch had dropped more of Cs1's current, which grows with the crossing slope as the overshoot does, so it took up part of the slope-dependent stop error; the wider switch leaves more of that error in the steps. Both rows stay open with these figures.
+
+Three later attempts on the S switch's sizes, to bring wakeup at typical back within 1 %, each lost a row that holds or missed at typical, so the switch stays as it is (note wakeup-switch-size).
