@@ -54,7 +54,7 @@ The first integrator is drawn (doc/layout.md), and signoff/pinsig.toml simulates
 | decimator_bench, decimator_coverage, decimator_reset | decimator: failures, words_checked, unknown_outputs | 0, at least 100, 0 | 0, 321, 0 | | | RTL in Icarus | met |
 | decimator_route and the four slack rows | decimator_flow: drc_violations, setup and hold slack (ns) at the slow and fast libraries, 5% derate | 0, at least 0 | 0 violations, setup 5.582 and 13.627, hold 0.750 and 0.248 | | | routed decimator | met |
 
-All figures are from the clean-clone run of .ci/run on commit 1bc5da1, and doc/datasheet.md is from the same run. It (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml) ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The reasons of the open rows that doc/datasheet.md prints are those that signoff/pending held at that run, and signoff/pending now gives this run's figures. The first integrator now compares Vx1 with a 25 mV trip reference and has a wider S switch, which holds the function row at the crossings of 1.71 V, 85 C and high passives (note crossing-hot-offset). Against the clean-clone run of commit fa0554b, before that change, the function row went from 0.003 to 0.016 FS to 0.027 to 0.041 FS at fast and the charge margin at slow from 2.16 to 2.37 ns (ten seeds 1.65 to 2.75 ns before). The open rows moved: linearity from 0.61, 1.04 and 0.97 %FS to 0.91, 1.43 and 0.93 %FS at tt, slow and fast, wakeup from 0.97, 1.51 and 0.78 % to 1.01, 1.96 and 0.66 %, so it now also misses at tt by 0.01 % (three attempts on the S switch's sizes failed, note wakeup-switch-size), and the model SNDR from 61.64, 58.32 and 59.32 dB to 60.38, 58.81 and 58.61 dB. The charge_margin row of the integrator1 configuration (kind analog) also simulates the kit's hd cells inside integrator1 from their extracted layouts, which is why it differs a little from the charge_margin row of pinsig. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The decimator's flow judges the slow and fast Liberty corners of the hd library itself. The crossings outside CI are in doc/crossings.md and the overload run, on transistors and in the model, in doc/overload.md.
+All figures are from the clean-clone run of .ci/run on commit 97760a3, and doc/datasheet.md is from the same run. Its circuit is that of commit 1bc5da1, whose clean-clone run gave every row the same figure. It (`make test`: pytest, then `signoff run` on signoff/integrator1.toml and signoff/pinsig.toml) ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for pinsig. SIGNOFF OPEN is not a sign-off. The reasons of the open rows that doc/datasheet.md prints are those that signoff/pending held at that run, and signoff/pending now gives this run's figures. The first integrator now compares Vx1 with a 25 mV trip reference and has a wider S switch, which holds the function row at the crossings of 1.71 V, 85 C and high passives (note crossing-hot-offset). Against the clean-clone run of commit fa0554b, before that change, the function row went from 0.003 to 0.016 FS to 0.027 to 0.041 FS at fast and the charge margin at slow from 2.16 to 2.37 ns (ten seeds 1.65 to 2.75 ns before). The open rows moved: linearity from 0.61, 1.04 and 0.97 %FS to 0.91, 1.43 and 0.93 %FS at tt, slow and fast, wakeup from 0.97, 1.51 and 0.78 % to 1.01, 1.96 and 0.66 %, so it now also misses at tt by 0.01 % (three attempts on the S switch's sizes failed, note wakeup-switch-size), and the model SNDR from 61.64, 58.32 and 59.32 dB to 60.38, 58.81 and 58.61 dB. The charge_margin row of the integrator1 configuration (kind analog) also simulates the kit's hd cells inside integrator1 from their extracted layouts, which is why it differs a little from the charge_margin row of pinsig. The slow corner is ss, 1.71 V, -40 C with the passives high, and the fast corner ff, 1.89 V, 85 C with the passives low. The decimator's flow judges the slow and fast Liberty corners of the hd library itself. The crossings outside CI are in doc/crossings.md and the overload run, on transistors and in the model, in doc/overload.md.
 
 The sndr row is pending. The model fitted at slow and fast misses 60 dB by 1.2 and 1.4 dB, through the first integrator's crossing-error and input-sampling terms, which are the error that the linearity row also misses (note model-sndr-corners). Cd2 drawn as half a unit took the model at tt from 61.6 to 57.35 dB (note model-sndr-corners), but signoff cannot judge that fault on the sndr row while the row fails at two corners without it, so it stands in signoff/pending. The same patch is also a fault on the loop_b2 row, which holds the fitted b2 within 10% of Cd2/Cf2 = 1/8, and there it is caught at every corner (b2 from 0.0622 to 0.0647).
 
@@ -72,7 +72,7 @@ No block has a feedback amplifier or a self-biased loop, so no stability or star
 
 ## CPU time
 
-CI should take under 30 minutes on 8 cores and under 200 CPU-minutes (12,000 CPU-seconds) in all, which is what a machine with two cores needs to finish within CI's 120 minutes. It takes neither yet. The last clean-clone run of .ci/run, on commit 1bc5da1 (empty HOME, 8 cores, nothing else running, `/usr/bin/time -v bash .ci/run`), took 61 minutes 20 seconds and 24,481 CPU-seconds (user 24,396 s, system 85 s), 408 CPU-minutes. Its transistor runs of the agreement bench took 913 to 1,001 CPU-seconds each, against 626 to 827 s in the run of commit fa0554b. That is not the new circuit: its agreement deck at ff, 1.71 V, 85 C with the passives high took 157 CPU-seconds for 1 us, and the deck of commit f52e1f5 163 s, run side by side on this machine. The runs of the same benches before scattered by up to 20 %, and this one lies 25 % above the slowest of them.
+CI should take under 30 minutes on 8 cores and under 200 CPU-minutes (12,000 CPU-seconds) in all, which is what a machine with two cores needs to finish within CI's 120 minutes. It takes neither yet. The last clean-clone run of .ci/run, on commit 97760a3 (empty HOME, 8 cores, nothing else running, `/usr/bin/time -v bash .ci/run`), took 67 minutes 24 seconds and 27,138 CPU-seconds (user 27,025 s, system 113 s), 452 CPU-minutes. Its transistor runs of the agreement bench took 978 to 1,119 CPU-seconds each, against 913 to 1,001 s in the run of commit 1bc5da1 with the same circuit and benches, and 626 to 827 s in the run of commit fa0554b. That is not the new circuit: its agreement deck at ff, 1.71 V, 85 C with the passives high took 157 CPU-seconds for 1 us, and the deck of commit f52e1f5 163 s, run side by side on this machine. The runs of the same benches before scattered by up to 20 %, and the run of commit 1bc5da1 lay 25 % above the slowest of them; the run of commit 97760a3, on the same circuit, took 11 % more again.
 
 | Clean-clone run | Wall time on 8 cores | CPU-seconds | CPU-minutes |
 |---|---|---|---|
@@ -82,12 +82,13 @@ CI should take under 30 minutes on 8 cores and under 200 CPU-minutes (12,000 CPU
 | commit fa0554b, the same benches | 49:19 | 19,719 | 329 |
 | commit b1aac72, the same benches, beside a copy of the locked limits with CI=true | 43:28 | 17,520 | 292 |
 | commit 1bc5da1, the trip reference and wider S switch of note crossing-hot-offset, beside a copy of the locked limits with CI=true | 61:20 | 24,481 | 408 |
+| commit 97760a3, the same circuit and benches, beside a copy of the locked limits with CI=true | 67:24 | 27,138 | 452 |
 
 Between the first two, the modulator bench left (fifteen whole-modulator runs of 88 cycles), the agreement bench fits once per corner instead of once per input (twelve fits fewer), and the first-integrator benches load INT1 with ctrl's drivers alone (note int1-bench-cost). In the second run the three corners of the agreement bench ran eighteen ngspice processes beside the deck benches, about 23 on 8 cores, which raised the CPU time of every transistor run to 956 to 985 s and timed out two wakeup runs; with a third of the cores each, the later runs have every figure (review finding 43, note ci-time-agreement).
 
 ### Where the time goes, and the budget
 
-CPU time of the last run (commit 1bc5da1) by part. The agreement and sndr benches print the CPU time of each of their ngspice processes (cpu_s and fit_cpu_s). signoff runs the deck benches itself and records no CPU time, so their figures are the CPU time per run measured in note int1-bench-cost, and about 30 s a run for sleep (32 to 47 s of wall time in the fault phase of the run of commit fa0554b, its least loaded part). The rest is the measured total less every line above it. The targets add up to the goal with the rest where it is and the fits at their cost off a loaded machine, so the target of the floor shows what the goal takes.
+CPU time of the run of commit 1bc5da1 by part. The agreement and sndr benches print the CPU time of each of their ngspice processes (cpu_s and fit_cpu_s). signoff runs the deck benches itself and records no CPU time, so their figures are the CPU time per run measured in note int1-bench-cost, and about 30 s a run for sleep (32 to 47 s of wall time in the fault phase of the run of commit fa0554b, its least loaded part). The rest is the measured total less every line above it. The targets add up to the goal with the rest where it is and the fits at their cost off a loaded machine, so the target of the floor shows what the goal takes.
 
 | Part | Runs in CI | Last run (CPU-s) | Target (CPU-s) | What the target needs |
 |---|---|---|---|---|

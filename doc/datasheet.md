@@ -8,8 +8,8 @@ Every figure below comes from the last `signoff run` of each configuration and i
 
 | Configuration | Verdict | Commit | Report date (UTC) |
 |---|---|---|---|
-| signoff/pinsig.toml | OPEN | 1bc5da1 | 2026-12-25 20:51 |
-| signoff/integrator1.toml | PASS | 1bc5da1 | 2026-12-25 19:51 |
+| signoff/pinsig.toml | OPEN | 97760a3 | 2026-12-26 03:08 |
+| signoff/integrator1.toml | PASS | 97760a3 | 2026-12-26 02:02 |
 
 We use these tags:
 - extracted: in signoff/pinsig.toml the first integrator is simulated from its extracted layout (capacitance only) and every other block from its schematic with junction areas. In signoff/integrator1.toml the kit cells inside the first integrator are extracted too.
@@ -24,11 +24,11 @@ We use these tags:
 | slow | ss | 1.71 | -40 | high |
 | fast | ff | 1.89 | 85 | low |
 
-At every corner the benches feed vmid 0.75 V, vrefp 1.15 V, vrefn 0.35 V and vcmx 0.85 V through 50 ohm, and 10 uA into ibias from a PMOS source on vdd. p1 and p2 are non-overlapping at 50 MHz, each 9.5 ns high at its 50 % points, with 0.5 ns gaps and 100 ps edges. Each gap that is wider than 0.5 ns shortens the charge margin by as much as it widens. The late_decision row is taken at a 0.4 ns gap from the fall of p1 to the rise of p2.
+At every corner the benches feed vmid 0.75 V, vrefp 1.15 V, vrefn 0.35 V and vcmx 0.85 V through 50 ohm, and 10 uA into ibias from a PMOS source on vdd. p1 and p2 are non-overlapping at 50 MHz, each 9.5 ns high at its 50 % points, with 0.5 ns gaps and 100 ps edges. Each gap that is wider than 0.5 ns shortens the charge margin by as much as it widens. The late_decision row is taken at a 0.4 ns gap from the fall of p1 to the rise of p2. The trip reference of each integrator, four poly units from vcmx to vmid, draws a standing current at all times, asleep too, which the vcmx source delivers and the vmid source sinks: 6.3 uA an integrator at tt, 5.9 uA at slow and 7.0 uA at fast (an ngspice operating point of the four units with each corner's models). The sleep_current row counts the vdd pin alone.
 
 ## Rows of signoff/pinsig.toml
 
-From signoff/pinsig.toml at commit 1bc5da1, report of 2026-12-25 20:51 UTC. Where gives the corner, the sample or the input of the worst value.
+From signoff/pinsig.toml at commit 97760a3, report of 2026-12-26 03:08 UTC. Where gives the corner, the sample or the input of the worst value.
 
 | Row | Description | Limit | Worst | Unit | Where | Tag | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,9 +60,9 @@ From signoff/pinsig.toml at commit 1bc5da1, report of 2026-12-25 20:51 UTC. Wher
 
 Rows that are open, with the reason recorded for each:
 
-- linearity: on the extracted integrator1 0.61 %FS at tt, 1.04 at slow and 0.97 at fast against 0.1: the stop error follows the crossing slope, which changes with the length of the transfer (the tail-bias kick of review finding 33); seven recorded attempts (note int1-linearity-open)
-- wakeup: on the extracted integrator1 0.97 % at tt and 0.78 % at fast, but 1.51 % at slow with a calibrated Cp/Cf1 of 0.139: the steps of one DAC bit spread with the level-dependent stop error that the linearity row shows, and not with settling; recorded with the linearity attempts (note int1-linearity-open)
-- sndr: the model fitted on four loop runs gives about 61.6 dB at tt but 58.3 dB at slow and 59.3 dB at fast against 60 (note model-sndr-corners): the first integrator's crossing-error and input-sampling terms, the error that the linearity row misses, take the 4.5 dB of margin that a single-bit second-order loop leaves at OSR 50; the fit on two, four and six runs and the linearity attempts of note int1-linearity-open are the recorded attempts
+- linearity: on the extracted integrator1 0.91 %FS at tt, 1.43 at slow and 0.93 at fast against 0.1 (clean-clone run of commit 1bc5da1): the stop error follows the crossing slope, which changes with the length of the transfer (the tail-bias kick of review finding 33); seven recorded attempts (note int1-linearity-open), and the trip reference of note crossing-hot-offset, which held the function row at the crossings, took it from 0.61, 1.04 and 0.97
+- wakeup: on the extracted integrator1 1.01 % at tt, 1.96 % at slow and 0.66 % at fast against 1 (clean-clone run of commit 1bc5da1): the steps of one DAC bit spread with the level-dependent stop error that the linearity row shows, and not with settling; recorded with the linearity attempts (note int1-linearity-open); it misses at typical too since the trip reference and wider S switch of note crossing-hot-offset (0.97, 1.51 and 0.78 % before), and three recorded attempts on the S switch's sizes failed: the two that met at typical, with 0.72 and 0.71 % at best, lost the sndr row at typical (note wakeup-switch-size)
+- sndr: the model fitted on four loop runs gives 60.4 dB at tt, 58.8 dB at slow and 58.6 dB at fast against 60 (clean-clone run of commit 1bc5da1; 61.6, 58.3 and 59.3 dB before the trip reference of note crossing-hot-offset): the first integrator's crossing-error and input-sampling terms, the error that the linearity row misses, take the 4.5 dB of margin that a single-bit second-order loop leaves at OSR 50 (note model-sndr-corners); the fit on two, four and six runs and the linearity attempts of note int1-linearity-open are the recorded attempts
 
 Other checks of the same run:
 
@@ -79,7 +79,7 @@ Other checks of the same run:
 
 ## Rows of signoff/integrator1.toml
 
-From signoff/integrator1.toml at commit 1bc5da1, report of 2026-12-25 19:51 UTC. Where gives the corner, the sample or the input of the worst value.
+From signoff/integrator1.toml at commit 97760a3, report of 2026-12-26 02:02 UTC. Where gives the corner, the sample or the input of the worst value.
 
 | Row | Description | Limit | Worst | Unit | Where | Tag | Status |
 |---|---|---|---|---|---|---|---|
@@ -107,7 +107,7 @@ Other figures of the same run:
 
 ## Whole modulator at each input
 
-The agreement bench runs the whole modulator on transistors for 200 cycles from reset at each DC input, and the fitted model at the same input. The function, active_power, agreement and int2_memory rows take the worst of the five. From the agreement run folders of signoff/pinsig.toml at commit 1bc5da1, report of 2026-12-25 20:51 UTC.
+The agreement bench runs the whole modulator on transistors for 200 cycles from reset at each DC input, and the fitted model at the same input. The function, active_power, agreement and int2_memory rows take the worst of the five. From the agreement run folders of signoff/pinsig.toml at commit 97760a3, report of 2026-12-26 03:08 UTC.
 
 | Corner | Input (FS) | Transistor estimate | Model estimate | dc_error (FS) | estimate_error (FS) | power_mw | int2_step_error (FS) |
 |---|---|---|---|---|---|---|---|
@@ -199,15 +199,15 @@ Each value of each run, as signoff recorded it in its table of values.
 
 ## Plots
 
-Model output spectrum at the corner of the lowest SNDR (fast), 2^16 bits with a Hann window, from the sndr run folder of signoff/pinsig.toml at commit 1bc5da1, report of 2026-12-25 20:51 UTC. Tag: model.
+Model output spectrum at the corner of the lowest SNDR (fast), 2^16 bits with a Hann window, from the sndr run folder of signoff/pinsig.toml at commit 97760a3, report of 2026-12-26 03:08 UTC. Tag: model.
 
 ![Model spectrum](datasheet_spectrum.png)
 
-First-integrator step deviation from the straight line across the input range, at tt, slow, fast, from the int1_linearity run folders of signoff/pinsig.toml at commit 1bc5da1, report of 2026-12-25 20:51 UTC. The dashed lines are the limit. Tag: extracted.
+First-integrator step deviation from the straight line across the input range, at tt, slow, fast, from the int1_linearity run folders of signoff/pinsig.toml at commit 97760a3, report of 2026-12-26 03:08 UTC. The dashed lines are the limit. Tag: extracted.
 
 ![Step deviation](datasheet_linearity.png)
 
-First-integrator steps after enable against the steady-state step of the same DAC bit, at tt, slow, fast, from the wakeup run folders of signoff/pinsig.toml at commit 1bc5da1, report of 2026-12-25 20:51 UTC. Steps that end after the vertical line must stay within the dashed lines. Tag: extracted.
+First-integrator steps after enable against the steady-state step of the same DAC bit, at tt, slow, fast, from the wakeup run folders of signoff/pinsig.toml at commit 97760a3, report of 2026-12-26 03:08 UTC. Steps that end after the vertical line must stay within the dashed lines. Tag: extracted.
 
 ![Wake-up steps](datasheet_wakeup.png)
 
