@@ -16,6 +16,6 @@ Each one is drawn in a scratch tree of commit a7cbf01 with the layout table and 
 | 2 | MNsz 4, MPsz 1 | 0.722 / 1.768 / 0.934 | 59.98 / 60.19 / 57.57 | linearity 0.910 / 1.323 / 0.999 %FS; function 0.031 FS at fast, 0.042 and 0.040 FS at ff and ss hot with the passives high | the sndr row lost at tt and 1.04 dB less at fast, rejected |
 | 3 | MNsz 3, MPsz 2 | 0.705 / 2.054 / no figure (the run timed out after 30 minutes with 25 processes on the 8 cores, and was not rerun) | 57.29 / 60.99 / 59.99 | linearity 0.788 / 1.294 / 0.917 %FS; the agreement runs were stopped once the sndr row had failed | the sndr row lost at tt (3.1 dB less), rejected |
 
-The committed circuit's figures, from the clean-clone run of commit 1bc5da1, are 1.007 / 1.960 / 0.661 % for wakeup and 60.38 / 58.81 / 58.61 dB for the model SNDR. The model SNDR moved by up to 3 dB between switches that differ by one micron, about as much as it moved with the trip reference, so the fit on four loop runs is sensitive to small changes of the first integrator's stop (note model-sndr-corners).
+The committed circuit's figures, from the clean-clone run of commit 1bc5da1, are 1.007 / 1.960 / 0.661 % for wakeup and 60.38 / 58.81 / 58.61 dB for the model SNDR. The model SNDR moved by up to 3.1 dB between switches that differ by one micron, more than the 1.3 dB at most by which the trip reference and the wider switch had moved it, so the fit on four loop runs is sensitive to small changes of the first integrator's stop. No run separated that sensitivity from a real change of the loop.
 
 All three attempts failed, so the S switch stays at MNsz 4 and MPsz 2, and the wakeup row stays in signoff/pending with 1.01 % at tt, 1.96 % at slow and 0.66 % at fast: it misses at typical as well as at slow. Its best figure at tt in these attempts was 0.705 %, with the sndr row lost.
